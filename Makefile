@@ -1,0 +1,49 @@
+# ferrovdc build and runs
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard design/*.sch)
+NETLISTS := $(patsubst design/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+CONFIG := signoff/ferrovdc.toml
+PYTHON ?= python3
+SIM_OUT := build/sim
+
+.PHONY: all netlist rtl setup power_up test signoff clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# Netlist a leaf cell as a subcircuit
+build/netlist/%.spice: design/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o $(@D) $< >/dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# Compile the sequencer for co-simulation
+rtl: build/rtl/fuse_seq_cosim
+
+build/rtl/fuse_seq_cosim: rtl/fuse_seq.sv benches/fuse_seq_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+# Install the Python packages that the scripts and tests import
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@touch $@
+
+# Power up at the typical corner with 1 mA and plot VINT, VREF and READY
+power_up: all setup
+	signoff sim $(CONFIG) power_up --corner tt --at iload=1e-3 --out $(SIM_OUT)/power_up -j 1
+	$(PYTHON) scripts/plot_power_up.py $(SIM_OUT)/power_up/spec/power_up doc/power_up_tt.png
+
+test: all setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

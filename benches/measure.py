@@ -1,0 +1,171 @@
+"""Waveform and trim measurements"""
+
+import math
+import re
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file with one (time, value) pair of columns per name."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not lines:
+        raise MeasureError(f"{path} holds no data")
+
+    # skip a header line written with wr_vecnames
+    if not _is_number(lines[0][0]):
+        lines = lines[1:]
+    columns = 2 * len(names)
+    table = {name: [] for name in ["time", *names]}
+    for number, words in enumerate(lines, 1):
+        if len(words) != columns or not all(map(_is_number, words)):
+            raise MeasureError(f"{path} line {number}: expected {columns} numbers, read {' '.join(words)[:80]}")
+        values = [float(word) for word in words]
+        table["time"].append(values[0])
+        for index, name in enumerate(names):
+            table[name].append(values[2 * index + 1])
+    times = table["time"]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
+
+
+def _is_number(word):
+    try:
+        return math.isfinite(float(word))
+    except ValueError:
+        return False
+
+
+def window_mean(times, values, start, stop):
+    """Time average of a piecewise-linear signal between start and stop."""
+    if not times or stop <= start or start < times[0] or stop > times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record")
+    area = 0.0
+    for index in range(len(times) - 1):
+        left, right = max(times[index], start), min(times[index + 1], stop)
+        if right <= left:
+            continue
+        span = times[index + 1] - times[index]
+        value_left = values[index] + (values[index + 1] - values[index]) * (left - times[index]) / span
+        value_right = values[index] + (values[index + 1] - values[index]) * (right - times[index]) / span
+        area += 0.5 * (value_left + value_right) * (right - left)
+    return area / (stop - start)
+
+
+def value_at(times, values, time):
+    """Linear interpolation of the signal at one time inside the record."""
+    if not times or time < times[0] or time > times[-1]:
+        raise MeasureError(f"{time:g} s lies outside the record")
+    for index in range(len(times) - 1):
+        if times[index] <= time <= times[index + 1]:
+            span = times[index + 1] - times[index]
+            if span == 0:
+                return values[index + 1]
+            return values[index] + (values[index + 1] - values[index]) * (time - times[index]) / span
+    return values[-1]
+
+
+def window_extremes(times, values, start, stop):
+    """Lowest and highest sample between start and stop."""
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not inside:
+        raise MeasureError(f"no sample between {start:g} and {stop:g} s")
+    return min(inside), max(inside)
+
+
+def settle_time(times, values, final, tolerance):
+    """Time after which the signal stays within tolerance (a fraction) of final."""
+    band = abs(final) * tolerance
+    if abs(values[-1] - final) > band:
+        raise MeasureError("the signal is outside its band at the end of the record")
+    for index in range(len(values) - 1, -1, -1):
+        if abs(values[index] - final) > band:
+            # interpolate the crossing back into the band
+            time_out, time_in = times[index], times[index + 1]
+            value_out, value_in = values[index], values[index + 1]
+            edge = final + math.copysign(band, value_out - final)
+            return time_out + (time_in - time_out) * (value_out - edge) / (value_out - value_in)
+    return times[0]
+
+
+def error_pct(value, target):
+    return abs(value - target) / target * 100.0
+
+
+def nearest_word(vint_by_word, target):
+    """Word whose output lies nearest the target; a tie goes to the word nearer mid-scale."""
+    if not vint_by_word:
+        raise MeasureError("no trim word was measured")
+    return min(vint_by_word, key=lambda word: (abs(vint_by_word[word] - target), abs(word), word))
+
+
+def largest_step_pct(vint_by_word):
+    """Largest output change between adjacent words, in percent of the lower word's output."""
+    words = sorted(vint_by_word)
+    if len(words) < 2 or words != list(range(words[0], words[-1] + 1)):
+        raise MeasureError("the step needs a run of adjacent words")
+    return max(abs(vint_by_word[later] - vint_by_word[earlier]) / vint_by_word[earlier] * 100.0
+               for earlier, later in zip(words, words[1:]))
+
+
+def word_bits(word):
+    """Two's-complement word (-16 to 15) as five bits, most significant first."""
+    if not -16 <= word <= 15:
+        raise MeasureError(f"word {word} is outside -16 to 15")
+    return [(word >> bit) & 1 for bit in range(4, -1, -1)]
+
+
+def bits_word(bits):
+    if len(bits) != 5 or any(bit not in (0, 1) for bit in bits):
+        raise MeasureError(f"not five bits: {bits}")
+    value = int("".join(map(str, bits)), 2)
+    return value - 32 if value >= 16 else value
+
+
+def logic_bits(levels, supply):
+    """Read logic levels as bits; a level between 20% and 80% of the supply is no bit at all."""
+    bits = []
+    for level in levels:
+        if level >= 0.8 * supply:
+            bits.append(1)
+        elif level <= 0.2 * supply:
+            bits.append(0)
+        else:
+            raise MeasureError(f"level {level:.3f} V is neither 0 nor 1")
+    return bits
+
+
+def matching_bits(read, expected):
+    if len(read) != len(expected):
+        raise MeasureError("bit vectors differ in length")
+    return sum(1 for got, want in zip(read, expected) if got == want)
+
+
+def box_drift_ppm(vint_by_temperature):
+    """Box-method drift: output spread over the temperature span, in ppm/C of the mean."""
+    temperatures = sorted(vint_by_temperature)
+    if len(temperatures) < 2:
+        raise MeasureError("drift needs two temperatures")
+    values = [vint_by_temperature[temperature] for temperature in temperatures]
+    mean = sum(values) / len(values)
+    return (max(values) - min(values)) / mean / (temperatures[-1] - temperatures[0]) * 1e6
+
+
+def parse_figures(text, names):
+    """Read 'name = number' lines printed by an ngspice run; every name must appear exactly once."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if len(values) != 1:
+            raise MeasureError(f"{name} printed {len(values)} times")
+        if not _is_number(values[0]):
+            raise MeasureError(f"{name} = {values[0]} is no number")
+        found[name] = float(values[0])
+    return found

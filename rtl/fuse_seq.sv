@@ -1,0 +1,154 @@
+// Fuse read sequencer
+
+`timescale 1ns / 1ps
+
+module fuse_seq #(
+    parameter int ENABLE_WAIT = 8,
+    parameter int SELECT_WAIT = 3,
+    parameter int STEP_WAIT = 8,
+    parameter int READY_WAIT = 64
+) (
+    input  logic       clk,
+    input  logic       por_n,
+    input  logic       comp,
+    input  logic       trim_ovr_en,
+    input  logic [4:0] trim_ovr,
+    output logic       sense_en,
+    output logic [4:0] sel,
+    output logic [4:0] trim,
+    output logic       bleed,
+    output logic       ready
+);
+
+    typedef enum logic [2:0] {
+        RESET,
+        ENABLE,
+        SCAN,
+        STEP,
+        SETTLE,
+        DONE
+    } state_t;
+
+    state_t state;
+    logic [1:0] reset_sync;
+    logic [6:0] count;
+    logic [2:0] bit_index;
+    logic [4:0] fuse_word;
+    logic [4:0] ovr_word;
+    logic       ovr_en;
+    logic [4:0] target;
+    logic       at_target;
+    logic       step_up;
+
+    // synchronise reset release
+    always_ff @(posedge clk or negedge por_n) begin
+        if (!por_n) reset_sync <= 2'b00;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    wire run_n = reset_sync[1];
+
+    // register the static override pins
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            ovr_en   <= 1'b0;
+            ovr_word <= 5'b00000;
+        end else begin
+            ovr_en   <= trim_ovr_en;
+            ovr_word <= trim_ovr;
+        end
+    end
+
+    assign target    = ovr_en ? ovr_word : fuse_word;
+    assign at_target = (trim == target);
+    assign step_up   = $signed(target) > $signed(trim);
+
+    // read, latch, step and release
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            state     <= RESET;
+            count     <= '0;
+            bit_index <= '0;
+            fuse_word <= 5'b00000;
+            trim      <= 5'b00000;
+            sense_en  <= 1'b0;
+            sel       <= 5'b00000;
+            bleed     <= 1'b1;
+            ready     <= 1'b0;
+        end else begin
+            case (state)
+                RESET: begin
+                    sense_en <= 1'b1;
+                    count    <= '0;
+                    state    <= ENABLE;
+                end
+
+                ENABLE: begin
+                    if (count == 7'(ENABLE_WAIT - 1)) begin
+                        count     <= '0;
+                        bit_index <= '0;
+                        sel       <= 5'b00001;
+                        state     <= SCAN;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                SCAN: begin
+                    if (count == 7'(SELECT_WAIT)) begin
+                        fuse_word[bit_index] <= comp;
+                        count <= '0;
+                        if (bit_index == 3'd4) begin
+                            sel      <= 5'b00000;
+                            sense_en <= 1'b0;
+                            state    <= STEP;
+                        end else begin
+                            bit_index <= bit_index + 1'b1;
+                            sel       <= sel << 1;
+                        end
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                // Move one step per STEP_WAIT cycles so that VINT never sees a jump
+                STEP: begin
+                    if (at_target) begin
+                        count <= '0;
+                        bleed <= 1'b0;
+                        state <= SETTLE;
+                    end else if (count == 7'(STEP_WAIT - 1)) begin
+                        count <= '0;
+                        trim  <= step_up ? trim + 1'b1 : trim - 1'b1;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                SETTLE: begin
+                    if (!at_target) begin
+                        count <= '0;
+                        state <= STEP;
+                    end else if (count == 7'(READY_WAIT - 1)) begin
+                        ready <= 1'b1;
+                        state <= DONE;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                // Keep following the override so that a trim search can step it
+                DONE: begin
+                    if (!at_target) begin
+                        count <= '0;
+                        ready <= 1'b0;
+                        state <= STEP;
+                    end
+                end
+
+                default: state <= RESET;
+            endcase
+        end
+    end
+
+endmodule
