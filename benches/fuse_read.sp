@@ -75,6 +75,5 @@ cbleed bleed_d 0 50f
 .meas tran level1 find v(trim1_d) at=155u
 .meas tran level0 find v(trim0_d) at=155u
 .meas tran bits_ok param='((level4 > 0.9) == b4) + ((level3 > 0.9) == b3) + ((level2 > 0.9) == b2) + ((level1 > 0.9) == b1) + ((level0 > 0.9) == b0)'
-.meas tran sense_off_ua avg i(vsup) from=150u to=155u
 .meas tran vref_v find v(vref) at=155u
 .end

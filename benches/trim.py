@@ -37,7 +37,9 @@ def deck(name, folder, points):
               f"vsup vddh 0 dc {TRIM_POINT[0]}",
               "cout vint vesr 1u",
               "resr vesr 0 0.1",
-              f"iload vint 0 dc {TRIM_POINT[2]}", ""]
+              # The load fades out below 0.2 V, so no operating point has it pull VINT negative
+              "vload load_set 0 dc 0",
+              "bload vint 0 i=v(load_set)*min(1, max(v(vint), 0)/0.2)", ""]
     lines.append("* intact fuses and idle sense path")
     for index in range(4, -1, -1):
         lines.append(f"xfuse{index} fuse{index} 0 sky130_fd_pr__res_generic_po w=1 l=3.6")
@@ -49,7 +51,7 @@ def deck(name, folder, points):
     lines += ["", "xdut vddh 0 vint fuse4 fuse3 fuse2 fuse1 fuse0 sen_d sel4_d sel3_d sel2_d sel1_d sel0_d",
               "+ trim4_d trim3_d trim2_d trim1_d trim0_d bleed_d comp ferrovdc", "", ".control"]
     for word, supply, temperature, load in points:
-        lines += [f"option temp={temperature}", f"alter vsup dc={supply}", f"alter iload dc={load}"]
+        lines += [f"option temp={temperature}", f"alter vsup dc={supply}", f"alter vload dc={load}"]
         lines += [f"alter vtrim{index} dc={1.8 * bit}" for index, bit in zip(range(4, -1, -1), measure.word_bits(word))]
         lines += ["op", "let vint_now = v(vint)", "let vref_now = v(xdut.vref)",
                   f'echo "point {word} {supply} {temperature} {load} vint=$&vint_now vref=$&vref_now"']

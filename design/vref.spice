@@ -1,0 +1,24 @@
+* vref: bandgap reference, bias lines and start-up
+
+.subckt vref VDDH VSS VREF VREF_SS NB NC PB PC PGATE
+* the amplifier output (DB) drives the mirror gates directly, both on net G
+xcore V1 V2 VREF DA G CS VSS bgr_core
+xamp VDDH VSS G DA G CS NB PCASC V1 V2 VREF NB NC bgr_amp
+xbias VDDH VSS NB NC PB PC bias_gen
+xstart VDDH VSS G PCASC V1 NB PB VREF VREF_SS PGATE startup
+
+* wire loads, estimated at 2 fF a net inside the group and 5 fF on the nets that leave it
+cw_g G VSS 2f
+cw_pcasc PCASC VSS 2f
+cw_v1 V1 VSS 2f
+cw_v2 V2 VSS 2f
+cw_da DA VSS 2f
+cw_cs CS VSS 2f
+cw_vref VREF VSS 5f
+cw_vref_ss VREF_SS VSS 5f
+cw_nb NB VSS 5f
+cw_nc NC VSS 5f
+cw_pb PB VSS 5f
+cw_pc PC VSS 5f
+cw_pgate PGATE VSS 5f
+.ends vref
