@@ -13,9 +13,9 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = 1.80
 TRIM_POINT = (3.3, 27, 1e-3)
-SUPPLIES = (3.0, 3.3, 3.6)
-TEMPERATURES = (-40, -15, 27, 60, 105)
-LOADS = (0.0, 1e-3, 5e-3)
+SUPPLIES = (3.0, 3.6)
+TEMPERATURES = (-40, -15, 27, 60, 80, 105)
+LOADS = (0.0, 5e-3)
 WORDS = range(-16, 16)
 LEVELS = ["design/vref.spice", "design/regulator.spice", "design/fuse_read.spice", "design/ferrovdc.spice"]
 RESULT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) vint=(\S+) vref=(\S+)$", re.M)
@@ -90,9 +90,11 @@ def main():
     chosen = measure.nearest_word(vint_by_word, TARGET)
     say(f"word 0 gives {vint_by_word[0]:.4f} V, word {chosen:+d} gives {vint_by_word[chosen]:.4f} V")
 
-    # Hold the chosen word over supply, temperature and load
+    # Hold the chosen word over the ends of supply and load at each temperature, and at the trim
+    # point's supply and load for the drift
     window = [(chosen, each_supply, each_temperature, each_load)
               for each_temperature in TEMPERATURES for each_supply in SUPPLIES for each_load in LOADS]
+    window += [(chosen, supply, each_temperature, load) for each_temperature in TEMPERATURES]
     results = simulate(deck("window", folder, window), len(window))
     worst = max(results, key=lambda point: measure.error_pct(point[4], TARGET))
     say(f"worst point {worst[1]} V, {worst[2]} C, {worst[3] * 1e3:g} mA: {worst[4]:.4f} V")

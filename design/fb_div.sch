@@ -17,148 +17,150 @@ C {devices/ipin.sym} -800 -440 0 0 {name=p10 lab=T3B}
 C {devices/ipin.sym} -800 -400 0 0 {name=p11 lab=T2B}
 C {devices/ipin.sym} -800 -360 0 0 {name=p12 lab=T1B}
 C {devices/ipin.sym} -800 -320 0 0 {name=p13 lab=T0B}
-C {sky130_fd_pr/res_high_po.sym} -400 -700 0 0 {name=RTOP W=0.35 L=468.59 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -700 0 0 {name=RTOP W=0.35 L=233.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -730 0 0 {name=l1 lab=VINT}
 C {devices/lab_pin.sym} -400 -670 0 0 {name=l2 lab=tap0}
 C {devices/lab_pin.sym} -420 -700 0 0 {name=l3 lab=VSS}
-T {top of the string, 467.8 kohm} -370 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -400 -600 0 0 {name=RSEG0 W=1 L=3.02 model=res_high_po spiceprefix=X mult=1}
+T {top of the string, 228 kohm
+the whole string is 355 kohm, 5.1 uA at 1.80 V, so that the pass device
+never runs below 5 uA and its gate swing to 5 mA stays under 0.45 V at ff_hot} -370 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 -600 0 0 {name=RSEG0 W=2 L=2.95 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -630 0 0 {name=l4 lab=tap0}
 C {devices/lab_pin.sym} -400 -570 0 0 {name=l5 lab=tap1}
 C {devices/lab_pin.sym} -420 -600 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 -520 0 0 {name=RSEG1 W=1 L=2.98 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -520 0 0 {name=RSEG1 W=2 L=2.91 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -550 0 0 {name=l7 lab=tap1}
 C {devices/lab_pin.sym} -400 -490 0 0 {name=l8 lab=tap2}
 C {devices/lab_pin.sym} -420 -520 0 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 -440 0 0 {name=RSEG2 W=1 L=2.93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -440 0 0 {name=RSEG2 W=2 L=2.86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -470 0 0 {name=l10 lab=tap2}
 C {devices/lab_pin.sym} -400 -410 0 0 {name=l11 lab=tap3}
 C {devices/lab_pin.sym} -420 -440 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 -360 0 0 {name=RSEG3 W=1 L=2.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -360 0 0 {name=RSEG3 W=2 L=2.82 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -390 0 0 {name=l13 lab=tap3}
 C {devices/lab_pin.sym} -400 -330 0 0 {name=l14 lab=tap4}
 C {devices/lab_pin.sym} -420 -360 0 0 {name=l15 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 -280 0 0 {name=RSEG4 W=1 L=2.85 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -280 0 0 {name=RSEG4 W=2 L=2.78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -310 0 0 {name=l16 lab=tap4}
 C {devices/lab_pin.sym} -400 -250 0 0 {name=l17 lab=tap5}
 C {devices/lab_pin.sym} -420 -280 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 -200 0 0 {name=RSEG5 W=1 L=2.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -200 0 0 {name=RSEG5 W=2 L=2.73 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -230 0 0 {name=l19 lab=tap5}
 C {devices/lab_pin.sym} -400 -170 0 0 {name=l20 lab=tap6}
 C {devices/lab_pin.sym} -420 -200 0 0 {name=l21 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 -120 0 0 {name=RSEG6 W=1 L=2.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -120 0 0 {name=RSEG6 W=2 L=2.69 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -150 0 0 {name=l22 lab=tap6}
 C {devices/lab_pin.sym} -400 -90 0 0 {name=l23 lab=tap7}
 C {devices/lab_pin.sym} -420 -120 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 -40 0 0 {name=RSEG7 W=1 L=2.72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 -40 0 0 {name=RSEG7 W=2 L=2.65 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -70 0 0 {name=l25 lab=tap7}
 C {devices/lab_pin.sym} -400 -10 0 0 {name=l26 lab=tap8}
 C {devices/lab_pin.sym} -420 -40 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 40 0 0 {name=RSEG8 W=1 L=2.68 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 40 0 0 {name=RSEG8 W=2 L=2.61 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 10 0 0 {name=l28 lab=tap8}
 C {devices/lab_pin.sym} -400 70 0 0 {name=l29 lab=tap9}
 C {devices/lab_pin.sym} -420 40 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 120 0 0 {name=RSEG9 W=1 L=2.64 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 120 0 0 {name=RSEG9 W=2 L=2.57 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 90 0 0 {name=l31 lab=tap9}
 C {devices/lab_pin.sym} -400 150 0 0 {name=l32 lab=tap10}
 C {devices/lab_pin.sym} -420 120 0 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 200 0 0 {name=RSEG10 W=1 L=2.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 200 0 0 {name=RSEG10 W=2 L=2.53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 170 0 0 {name=l34 lab=tap10}
 C {devices/lab_pin.sym} -400 230 0 0 {name=l35 lab=tap11}
 C {devices/lab_pin.sym} -420 200 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 280 0 0 {name=RSEG11 W=1 L=2.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 280 0 0 {name=RSEG11 W=2 L=2.49 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 250 0 0 {name=l37 lab=tap11}
 C {devices/lab_pin.sym} -400 310 0 0 {name=l38 lab=tap12}
 C {devices/lab_pin.sym} -420 280 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 360 0 0 {name=RSEG12 W=1 L=2.53 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 360 0 0 {name=RSEG12 W=2 L=2.46 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 330 0 0 {name=l40 lab=tap12}
 C {devices/lab_pin.sym} -400 390 0 0 {name=l41 lab=tap13}
 C {devices/lab_pin.sym} -420 360 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 440 0 0 {name=RSEG13 W=1 L=2.49 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 440 0 0 {name=RSEG13 W=2 L=2.42 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 410 0 0 {name=l43 lab=tap13}
 C {devices/lab_pin.sym} -400 470 0 0 {name=l44 lab=tap14}
 C {devices/lab_pin.sym} -420 440 0 0 {name=l45 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 520 0 0 {name=RSEG14 W=1 L=2.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 520 0 0 {name=RSEG14 W=2 L=2.38 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 490 0 0 {name=l46 lab=tap14}
 C {devices/lab_pin.sym} -400 550 0 0 {name=l47 lab=tap15}
 C {devices/lab_pin.sym} -420 520 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 600 0 0 {name=RSEG15 W=1 L=2.42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 600 0 0 {name=RSEG15 W=2 L=2.35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 570 0 0 {name=l49 lab=tap15}
 C {devices/lab_pin.sym} -400 630 0 0 {name=l50 lab=tap16}
 C {devices/lab_pin.sym} -420 600 0 0 {name=l51 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 680 0 0 {name=RSEG16 W=1 L=2.38 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 680 0 0 {name=RSEG16 W=2 L=2.31 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 650 0 0 {name=l52 lab=tap16}
 C {devices/lab_pin.sym} -400 710 0 0 {name=l53 lab=tap17}
 C {devices/lab_pin.sym} -420 680 0 0 {name=l54 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 760 0 0 {name=RSEG17 W=1 L=2.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 760 0 0 {name=RSEG17 W=2 L=2.28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 730 0 0 {name=l55 lab=tap17}
 C {devices/lab_pin.sym} -400 790 0 0 {name=l56 lab=tap18}
 C {devices/lab_pin.sym} -420 760 0 0 {name=l57 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 840 0 0 {name=RSEG18 W=1 L=2.31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 840 0 0 {name=RSEG18 W=2 L=2.24 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 810 0 0 {name=l58 lab=tap18}
 C {devices/lab_pin.sym} -400 870 0 0 {name=l59 lab=tap19}
 C {devices/lab_pin.sym} -420 840 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 920 0 0 {name=RSEG19 W=1 L=2.28 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 920 0 0 {name=RSEG19 W=2 L=2.21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 890 0 0 {name=l61 lab=tap19}
 C {devices/lab_pin.sym} -400 950 0 0 {name=l62 lab=tap20}
 C {devices/lab_pin.sym} -420 920 0 0 {name=l63 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1000 0 0 {name=RSEG20 W=1 L=2.24 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1000 0 0 {name=RSEG20 W=2 L=2.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 970 0 0 {name=l64 lab=tap20}
 C {devices/lab_pin.sym} -400 1030 0 0 {name=l65 lab=tap21}
 C {devices/lab_pin.sym} -420 1000 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1080 0 0 {name=RSEG21 W=1 L=2.21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1080 0 0 {name=RSEG21 W=2 L=2.14 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1050 0 0 {name=l67 lab=tap21}
 C {devices/lab_pin.sym} -400 1110 0 0 {name=l68 lab=tap22}
 C {devices/lab_pin.sym} -420 1080 0 0 {name=l69 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1160 0 0 {name=RSEG22 W=1 L=2.18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1160 0 0 {name=RSEG22 W=2 L=2.11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1130 0 0 {name=l70 lab=tap22}
 C {devices/lab_pin.sym} -400 1190 0 0 {name=l71 lab=tap23}
 C {devices/lab_pin.sym} -420 1160 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1240 0 0 {name=RSEG23 W=1 L=2.15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1240 0 0 {name=RSEG23 W=2 L=2.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1210 0 0 {name=l73 lab=tap23}
 C {devices/lab_pin.sym} -400 1270 0 0 {name=l74 lab=tap24}
 C {devices/lab_pin.sym} -420 1240 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1320 0 0 {name=RSEG24 W=1 L=2.11 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1320 0 0 {name=RSEG24 W=2 L=2.04 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1290 0 0 {name=l76 lab=tap24}
 C {devices/lab_pin.sym} -400 1350 0 0 {name=l77 lab=tap25}
 C {devices/lab_pin.sym} -420 1320 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1400 0 0 {name=RSEG25 W=1 L=2.08 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1400 0 0 {name=RSEG25 W=2 L=2.01 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1370 0 0 {name=l79 lab=tap25}
 C {devices/lab_pin.sym} -400 1430 0 0 {name=l80 lab=tap26}
 C {devices/lab_pin.sym} -420 1400 0 0 {name=l81 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1480 0 0 {name=RSEG26 W=1 L=2.05 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1480 0 0 {name=RSEG26 W=2 L=1.98 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1450 0 0 {name=l82 lab=tap26}
 C {devices/lab_pin.sym} -400 1510 0 0 {name=l83 lab=tap27}
 C {devices/lab_pin.sym} -420 1480 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1560 0 0 {name=RSEG27 W=1 L=2.02 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1560 0 0 {name=RSEG27 W=2 L=1.95 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1530 0 0 {name=l85 lab=tap27}
 C {devices/lab_pin.sym} -400 1590 0 0 {name=l86 lab=tap28}
 C {devices/lab_pin.sym} -420 1560 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1640 0 0 {name=RSEG28 W=1 L=1.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1640 0 0 {name=RSEG28 W=2 L=1.92 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1610 0 0 {name=l88 lab=tap28}
 C {devices/lab_pin.sym} -400 1670 0 0 {name=l89 lab=tap29}
 C {devices/lab_pin.sym} -420 1640 0 0 {name=l90 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1720 0 0 {name=RSEG29 W=1 L=1.96 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1720 0 0 {name=RSEG29 W=2 L=1.89 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1690 0 0 {name=l91 lab=tap29}
 C {devices/lab_pin.sym} -400 1750 0 0 {name=l92 lab=tap30}
 C {devices/lab_pin.sym} -420 1720 0 0 {name=l93 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} -400 1800 0 0 {name=RSEG30 W=1 L=1.93 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 1800 0 0 {name=RSEG30 W=2 L=1.86 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1770 0 0 {name=l94 lab=tap30}
 C {devices/lab_pin.sym} -400 1830 0 0 {name=l95 lab=tap31}
 C {devices/lab_pin.sym} -420 1800 0 0 {name=l96 lab=VSS}
 T {tap steps of 9 mV at VINT, 0.5% of 1.80 V
-1 um wide so that the heads stay a small part of each step} -340 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -400 1920 0 0 {name=RBOT W=0.35 L=215.92 model=res_high_po spiceprefix=X mult=1}
+2 um wide so that the heads stay a small part of each step} -340 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -400 1920 0 0 {name=RBOT W=0.35 L=110.96 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 1890 0 0 {name=l97 lab=tap31}
 C {devices/lab_pin.sym} -400 1950 0 0 {name=l98 lab=VSS}
 C {devices/lab_pin.sym} -420 1920 0 0 {name=l99 lab=VSS}
-T {bottom of the string, 216.1 kohm, L = 215.92 um
-sets where word 0 lands: 1 um more L lowers VINT by 0.29%} -370 1900 0 0 0.2 0.2 {}
+T {bottom of the string, 109 kohm
+sets where word 0 lands (1.80 V at tt, 1 mA): 1 um more L lowers VINT by 0.58%} -370 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 -700 0 0 {name=CFF W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 -730 0 0 {name=l100 lab=FB}
 C {devices/lab_pin.sym} -200 -670 0 0 {name=l101 lab=VINT}
 T {feed-forward, 0.3 pF
-zero near 1 MHz against the tap's pole
+zero near 2 MHz against the tap's pole
 bottom plate (c1) on VINT, the low-impedance side} -170 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -600 0 0 {name=MS1_0 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -630 0 0 {name=l102 lab=tap0}

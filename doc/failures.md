@@ -1,0 +1,98 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures are from schematic simulations at the
+corner named.
+
+## Reference and start-up
+
+**VREF pulled down by the soft start.** Charging the 10.9 pF on VREF_SS through the series switch drew
+about 60 nA through R4, so VREF sat 4% low for 80 us and the bandgap took 130 us to settle. A native
+follower of VREF_SS now drives a matched capacitor back into VREF and supplies that charge.
+
+**Coupling node dragging VREF.** The far node of that capacitor (NF) was kicked up as VREF started,
+then dragged VREF down for about 100 us through its 40 nA sink. NF, VREF_SS and the ramp node are now
+held at reset until the start-up releases.
+
+**Delayed release too low.** A source-follower DETD reached only DET less one threshold (about 0.8 V),
+so PGATE was released at 20 us and NF was not held. DETD is now pulled up by a PMOS driven through an
+inverter.
+
+**Reset order wrong at ss_cold.** The ramp reset released before VREF_SS and NF were free, so the
+series switch fought the discharge device and drew from VREF. The reset switch is now native, and the
+series switch is 1/20 of its replica, which gives a dead band of about 20 us.
+
+**Follower dead zone at ss_cold.** At 40 nA the native follower's Vgs was above zero, so the first
+60 mV of VREF_SS went uncompensated and VREF dipped 1.6%. The follower is now two native 100/1 halves.
+
+**Forced zero state.** With the mirror gate at 0 V, VREF overshot to 1.2 V and coupled NF up, DET never
+rose and nothing held NF. A capacitor on the inverted DET node now starts it low on any fast supply rise.
+
+**Slow detector from a partial state.** A 0.45 pF coupling capacitor on the detector node made it too
+slow to act. It is now 0.13 pF.
+
+**VREF mismatch of 1.8%.** Tap-ratio mismatch of 0.69 × 60 um resistor units (0.32% each) added 1.3 mV
+at the tap. Units of 2.85 × 250 um and a native pair twice as large bring sigma(VREF) to 1.09% (tt,
+30 samples).
+
+**bias_gen would not netlist.** Separate IB and NB pins on one net made xschem report shorted nets. The
+bias leg now enters at NB directly.
+
+**Second DC operating point.** In the trim bench's operating points (tt, 3.3 V) about a third of the
+trim words converged with VREF at 0.44 to 0.49 V, PGATE held at VDDH and VINT at 0. The start-up's
+detector node DET was pulled up only by a copy of the branch current, so at low current its level was
+left to leakage and to capacitors that are open in DC.
+
+## Regulator
+
+**PGATE pole at 1.25 MHz at ff_hot.** The pass gate is 10.4 pF at 5 mA, not the 7 pF planned, and the
+follower at 6 uA is near weak inversion, so doubling its width moved the pole only from 1.52 to
+1.61 MHz at tt. The follower now runs at 10 uA, the amplifier's tail was cut from 16 to 12 units and
+its load resistor raised from 1.44 to 1.87 Mohm, which leaves the group's current unchanged and puts
+both poles at 2.0 MHz or more.
+
+**No headroom for a cascoded amplifier tail.** The native pair's common source is at 0.25 V at ss_cold.
+The tail is one long device on NB, and NC is not used by the amplifier.
+
+**Margin only with the feed-forward capacitor.** Two poles near 2 MHz against a crossover of up to
+790 kHz would leave about 45 degrees. The 0.3 pF feed-forward capacitor from VINT to FB adds 4 to 14
+degrees of lead at the crossover, for 71 degrees at worst.
+
+**Static error at no load.** The amplifier balanced at the pass device's 1 mA density, so at no load FB
+sat 3.3 mV (tt) to 5.5 mV (ff_hot) above VREF, more than the 1 mV within which the power-up bench
+accepts the loop as regulating. A mirror-ratio lift alone is the same at every corner, because the
+bias current tracks the poly resistors, while the needed shift grows with temperature. The output-side
+mirror device is now 2.5% wider (61.5/0.5 against 60/0.5) and the follower replica runs at six times
+the follower's density, whose extra Vsg grows with temperature. FB - VREF at no load is now -0.21,
+-0.60 and +0.63 mV at tt, ss_cold and ff_hot.
+
+**Pass gate swing at ff_hot.** From the divider's 2.5 uA to 5 mA the gate swung 0.474 V at ff_hot,
+because the subthreshold slope at 105 C (134 mV/decade) alone costs 0.44 V over 3.3 decades at any
+width. The divider is now 355 kohm (5.1 uA), and the swing is 0.435 V at ff_hot.
+
+**Amplifier gain spread of 4.3 dB.** The native pair runs in weak inversion, where gm/I falls as 1/T,
+so the gain ran from 37.8 to 42.1 dB. Source degeneration of 1.45 kohm a side and a 2.2 Mohm load
+bring it to 38.1 to 41.7 dB, at the cost of the EA_OUT pole, now 2.05 MHz at ss_cold.
+
+## Fuse path
+
+**Sense current 20% low.** The first supply-side switch (W = 4) dropped 27 mV at 20 uA, and with the
+units near weak inversion the sense and reference currents fell to 15 to 17 uA. The switches are now
+W = 40 for the 20-unit sources and W = 8 for the 4-unit ones, with the same drop per unit.
+
+**Comparator offset at the edge of its budget.** A W = 20, L = 2 pair with a W = 4, L = 2 mirror gave
+sigma = 2.96 mV (9.7 mV at 3 sigma with the systematic part). A W = 40, L = 2 pair and a W = 8, L = 4
+mirror give 1.84 mV.
+
+**Bleed released too fast.** With the gate resistor at L = 3000 um the bleed current fell from 90% to
+10% in 10 to 13 us. At L = 4000 um it takes 13 to 17 us.
+
+## Whole circuit
+
+**Fuses read before VINT was up.** In the first whole power-up at tt the reference's soft start let
+VINT reach 1.8 V only at 190 us, while the bench released POR_N at 100 us. The sequencer read the
+fuses with VINT between 0.4 and 0.9 V, the level shifter for the sense enable held its defined low
+state, and the word 00000 was latched in place of 11011 (bits_ok = 1).
+
+**Load current source in operating points.** With an ideal 1 mA sink on VINT, some of the trim bench's
+operating points converged with VINT at -1.1 V and the pass device off. The bench load now fades out
+below 0.2 V, which leaves that solution no room.
