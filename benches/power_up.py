@@ -15,7 +15,7 @@ STEP = 0.005
 TRIM_VDDH = 3.3
 TRIM_TEMP = 27
 TRIM_LOAD = 1e-3
-POR_RELEASE = 100e-6
+POR_RELEASE = 150e-6
 RUN_END = 700e-6
 IQ_WINDOW = (640e-6, 700e-6)
 FINAL_WINDOW = (680e-6, 700e-6)
@@ -143,9 +143,10 @@ def main():
 
     # Step the override through the estimate and its neighbours, one ngspice process
     words = sorted({max(-16, min(15, estimate + offset)) for offset in (-1, 0, 1)})
+    # Round the schedule to whole nanoseconds, so no window ends past the last sample
     first_end = 60e-6 + 8e-6 * (abs(words[0]) + 1) + 40e-6
-    starts = [0.0] + [first_end + 50e-6 * index for index in range(len(words) - 1)]
-    stop = first_end + 50e-6 * (len(words) - 1)
+    starts = [0.0] + [round(first_end + 50e-6 * index, 9) for index in range(len(words) - 1)]
+    stop = round(first_end + 50e-6 * (len(words) - 1), 9)
     table = simulate(deck("search", folder, f"dc {TRIM_VDDH}", TRIM_TEMP, TRIM_LOAD, 0,
                           list(zip(starts, words)), por_early, stop))
     ends = starts[1:] + [stop]
