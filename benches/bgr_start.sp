@@ -22,6 +22,15 @@ xc vddhc 0 vrefc vref_ssc nbc ncc pbc pcc pgatec vref
 + v(xc.xstart.det)=0 v(xc.xstart.detb)={vdd} v(xc.xstart.detd)=0 v(xc.xstart.holdb)={vdd}
 + v(vddhc)={vdd} v(vddhb)={vdd} v(pgatec)=1.3
 
+* case d: VDDH up, zero current with the mirror gate at VDDH and the start-up's nodes at their
+* released levels, so only the detector's DC pull-up can start it
+vsd ind 0 {vdd}
+rsd ind vddhd 2
+xd vddhd 0 vrefd vref_ssd nbd ncd pbd pcd pgated vref
+.ic v(vddhd)={vdd} v(xd.g)={vdd} v(xd.da)={vdd} v(xd.pcasc)={vdd} v(pbd)={vdd} v(pcd)={vdd}
++ v(xd.xstart.det)=0 v(xd.xstart.detb)={vdd} v(xd.xstart.detd)=0 v(xd.xstart.holdb)={vdd}
++ v(xd.xstart.ssg)={vdd} v(xd.xstart.run)=0 v(xd.xstart.byp)={vdd}
+
 * next stages of each copy: amplifier input, pass gate with its follower, 20 NMOS and 26 PMOS bias units
 .subckt loads vddh vref_ss pgate nb nc pb pc
 xea vddh vref_ss eas 0 sky130_fd_pr__nfet_05v0_nvt L=4 W=100 nf=1 ad=29 as=29 pd=200.6 ps=200.6 nrd=0.003 nrs=0.003 sa=0 sb=0 sd=0 mult=1 m=1
@@ -37,18 +46,19 @@ xpc 0 pc pu vddh sky130_fd_pr__pfet_g5v0d10v5 L=2 W=104 nf=26 ad=15.1 as=15.1 pd
 xla ina vref_ssa pgatea nba nca pba pca loads
 xlb inb vref_ssb pgateb nbb ncb pbb pcb loads
 xlc inc vref_ssc pgatec nbc ncc pbc pcc loads
+xld ind vref_ssd pgated nbd ncd pbd pcd loads
 
 .option method=gear
-.save v(vrefa) v(vrefb) v(vrefc)
+.save v(vrefa) v(vrefb) v(vrefc) v(vrefd)
 
 .control
-* simulate all three copies at once from their own initial states
+* simulate all four copies at once from their own initial states
 tran 0.1u 400u uic
 
 * take the final value and the last exit from its 1 % band, per copy
 let worst = 0
 let vlow = 10
-foreach case a b c
+foreach case a b c d
   meas tran vfin_$case avg v(vref$case) from=380u to=400u
   let err_$case = abs(v(vref$case) / vfin_$case - 1)
   meas tran tset_$case when err_$case=0.01 cross=last

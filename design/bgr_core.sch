@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 2200 -90 0 0 {name=l250 lab=DB}
 C {devices/lab_pin.sym} 2160 -60 0 0 {name=l251 lab=V3}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l252 lab=CS}
 C {devices/lab_pin.sym} 2200 -60 0 0 {name=l253 lab=VSS}
-T {VREF filter, 6 x 1.8 pF; the soft-start coupling capacitor adds about 14 pF while NF is held} 0 60 0 0 0.2 0.2 {}
+T {VREF filter, 6 x 1.8 pF} 0 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 140 0 0 {name=CF1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 110 0 0 {name=l254 lab=VREF}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l255 lab=VSS}
