@@ -40,7 +40,31 @@ bias leg now enters at NB directly.
 **Second DC operating point.** In the trim bench's operating points (tt, 3.3 V) about a third of the
 trim words converged with VREF at 0.44 to 0.49 V, PGATE held at VDDH and VINT at 0. The start-up's
 detector node DET was pulled up only by a copy of the branch current, so at low current its level was
-left to leakage and to capacitors that are open in DC.
+left to leakage and to capacitors that are open in DC. DET now has an always-on pull-up of 16 PMOS
+0.42/20 in series (about 0.1 uA) that the VEB detector overpowers, the delayed release and the PGATE
+hold are plain logic without capacitors, and the NF follower with its coupling capacitors was removed.
+
+**Operating point still lost with DET defined.** About half of the 32 trim points still needed source
+stepping, and one fell back to the transient operating point with VINT at 1.90 V. VREF_SS reached VREF
+only through the soft-start switch, whose gate is driven by about 35 nA, so during gmin stepping it
+stayed near 0 and the regulator switched late. A bypass switch, closed by a timer node that is low in
+DC, now ties VREF_SS to VREF once the ramp is over.
+
+**Soft-start jump at release.** The 0.5 um series switch needs about 65 mV less gate voltage than its
+10 um replica at equal current density, and PB overshoots during the kick, so VREF_SS jumped at up to
+54 mV/us right after release. A 1.35 pF capacitor on VREF_SS, the switch at 0.5/1 and the replica at
+16/1 keep the slope at 10 mV/us or less.
+
+**Soft start from an unsettled bias.** With no release delay the ramp node started near 0 V and VREF_SS
+moved only 50 us after the release. The ramp node is now precharged while DET is high, pulled down to
+the replica level, and released about 2 us after DET falls.
+
+**Ramp spread from the capacitor corner.** The ±11% MIM corner on top of the bias current's spread made
+the ramp 10.3 mV/us at ss_cold against 14 mV/us at ff_hot. The ramp capacitor is now a native NMOS
+gate, whose thick oxide does not move with the capacitor corner.
+
+**Bypass closed in mid-ramp at ff_hot.** With a 20 nA sink on the timer the bypass closed at 88 us and
+VREF_SS jumped. A 10 nA sink closes it at 145 us or later.
 
 ## Regulator
 
