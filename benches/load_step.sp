@@ -10,17 +10,13 @@ vddh vddh 0 {vdd}
 xref vddh 0 vref vref_ss nb nc pb pc pgate vref
 xreg vddh 0 vref_ss vint fb pgate nb nc pb pc t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b regulator
 
-* trim word 0 at VDDH level
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-vt4b t4b 0 {vdd}
-vt3b t3b 0 {vdd}
-vt2b t2b 0 {vdd}
-vt1b t1b 0 {vdd}
-vt0b t0b 0 {vdd}
+* trim word 0 through the level shifters, inputs held low through 1 kohm
+rtrim_low trim_low 0 1k
+xup4 vddh vint 0 trim_low t4 t4b lvl_up
+xup3 vddh vint 0 trim_low t3 t3b lvl_up
+xup2 vddh vint 0 trim_low t2 t2b lvl_up
+xup1 vddh vint 0 trim_low t1 t1b lvl_up
+xup0 vddh vint 0 trim_low t0 t0b lvl_up
 
 * 0 to 5 mA load in 1 us from the settled no-load state, output capacitor
 iload vint 0 pwl(0 0 20u 0 21u 5m)
