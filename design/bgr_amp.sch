@@ -42,7 +42,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 -860 0 0 {name=MC1 W=10 L=2 nf=1 mult=1 
 C {devices/lab_pin.sym} 380 -890 0 0 {name=l17 lab=X1}
 C {devices/lab_pin.sym} 340 -860 0 0 {name=l18 lab=PCASC}
 C {devices/lab_pin.sym} 380 -830 0 0 {name=l19 lab=V1}
-C {devices/lab_pin.sym} 380 -860 0 0 {name=l20 lab=VDDH}
+C {devices/lab_pin.sym} 380 -860 0 0 {name=l20 lab=X1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 540 -1000 0 0 {name=MP2a W=2.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -1030 0 0 {name=l21 lab=VDDH}
 C {devices/lab_pin.sym} 520 -1000 0 0 {name=l22 lab=G}
@@ -67,7 +67,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -860 0 0 {name=MC2 W=10 L=2 nf=1 mult=1 
 C {devices/lab_pin.sym} 920 -890 0 0 {name=l37 lab=X2}
 C {devices/lab_pin.sym} 880 -860 0 0 {name=l38 lab=PCASC}
 C {devices/lab_pin.sym} 920 -830 0 0 {name=l39 lab=V2}
-C {devices/lab_pin.sym} 920 -860 0 0 {name=l40 lab=VDDH}
+C {devices/lab_pin.sym} 920 -860 0 0 {name=l40 lab=X2}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 -1000 0 0 {name=MP4a W=2.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -1030 0 0 {name=l41 lab=VDDH}
 C {devices/lab_pin.sym} 1060 -1000 0 0 {name=l42 lab=G}
@@ -92,7 +92,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -860 0 0 {name=MC4 W=10 L=2 nf=1 mult=1
 C {devices/lab_pin.sym} 1460 -890 0 0 {name=l57 lab=X4}
 C {devices/lab_pin.sym} 1420 -860 0 0 {name=l58 lab=PCASC}
 C {devices/lab_pin.sym} 1460 -830 0 0 {name=l59 lab=VREF}
-C {devices/lab_pin.sym} 1460 -860 0 0 {name=l60 lab=VDDH}
+C {devices/lab_pin.sym} 1460 -860 0 0 {name=l60 lab=X4}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1620 -1000 0 0 {name=MPBa W=2.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 -1030 0 0 {name=l61 lab=VDDH}
 C {devices/lab_pin.sym} 1600 -1000 0 0 {name=l62 lab=G}
@@ -107,7 +107,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1740 -860 0 0 {name=MCB W=5 L=2 nf=1 mult=1 
 C {devices/lab_pin.sym} 1760 -890 0 0 {name=l69 lab=XB}
 C {devices/lab_pin.sym} 1720 -860 0 0 {name=l70 lab=PCASC}
 C {devices/lab_pin.sym} 1760 -830 0 0 {name=l71 lab=IB}
-C {devices/lab_pin.sym} 1760 -860 0 0 {name=l72 lab=VDDH}
+C {devices/lab_pin.sym} 1760 -860 0 0 {name=l72 lab=XB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 -1000 0 0 {name=MPCa W=2.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1940 -1030 0 0 {name=l73 lab=VDDH}
 C {devices/lab_pin.sym} 1900 -1000 0 0 {name=l74 lab=G}
@@ -117,9 +117,11 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 -860 0 0 {name=MCC W=2.5 L=2 nf=1 mult=
 C {devices/lab_pin.sym} 1940 -890 0 0 {name=l77 lab=XC}
 C {devices/lab_pin.sym} 1900 -860 0 0 {name=l78 lab=PCASC}
 C {devices/lab_pin.sym} 1940 -830 0 0 {name=l79 lab=IC}
-C {devices/lab_pin.sym} 1940 -860 0 0 {name=l80 lab=VDDH}
+C {devices/lab_pin.sym} 1940 -860 0 0 {name=l80 lab=XC}
 T {legs: Q1 and Q2 branches and R4 at 2 uA, NB leg 1 uA, NC leg 0.5 uA; cascodes at the unit density x10} 0 -780 0 0 0.2 0.2 {}
-T {cascode gate: two 0.42/20 in series at 0.25 uA sit about 2.3 V below VDDH, 1 V of drain room for the units} 0 -700 0 0 0.2 0.2 {}
+T {Each cascode sits in its own n-well, body to source, so its impact-ionization current stays in the leg. With the body on VDDH} 0 -760 0 0 0.2 0.2 {}
+T {that current (2 % of a leg at ss, -40 C, steep in Vds) bypassed the mirror, and the R4 leg, 0.2 V lower, followed VDDH} 0 -740 0 0 0.2 0.2 {}
+T {cascode gate: two 0.42/20 in series at 0.25 uA sit about 2.1 V below VDDH, 0.84 to 1.5 V of drain room for the units} 0 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -620 0 0 {name=MXa W=0.42 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -650 0 0 {name=l81 lab=VDDH}
 C {devices/lab_pin.sym} -20 -620 0 0 {name=l82 lab=PCASC}

@@ -66,6 +66,14 @@ gate, whose thick oxide does not move with the capacitor corner.
 **Bypass closed in mid-ramp at ff_hot.** With a 20 nA sink on the timer the bypass closed at 88 us and
 VREF_SS jumped. A 10 nA sink closes it at 145 us or later.
 
+**Supply rejection lost at ss_cold.** The regulator's rejection at 1 kHz was 35.7 dB at ss_cold and
+5 mA (psrr_ac), because VREF carried -45.9 dB of VDDH ripple there against -79.6 dB at tt. At ss and
+-40 C the leg cascodes leak an impact-ionization current from drain to body (about 50 nA on the R4
+leg's 1.84 uA). With their bodies on VDDH that current bypassed the mirror, and the R4 leg, whose
+cascode sees 0.2 V more Vds than the Q1 and Q2 legs, picked up about 16 nA/V that the loop did not
+correct. Each leg cascode now sits in its own n-well with its body on its source, so the current stays
+in the leg. VREF ripple is now -81.7 dB at ss_cold and psrr_1k is 60.1 dB.
+
 ## Regulator
 
 **PGATE pole at 1.25 MHz at ff_hot.** The pass gate is 10.4 pF at 5 mA, not the 7 pF planned, and the
