@@ -110,7 +110,8 @@ def simulate(path):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+           if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+           or "transient op" in line.lower()]
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed on {path.name}: {bad[:2] or done.returncode}; see {log}")
     return measure.read_table(path.with_suffix(".dat"), SAVED)

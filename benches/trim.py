@@ -49,7 +49,11 @@ def deck(name, folder, points):
     for index in range(4, -1, -1):
         lines += [f"vtrim{index} trim{index}_src 0 dc 0", f"rtrim{index} trim{index}_src trim{index}_d 1k"]
     lines += ["", "xdut vddh 0 vint fuse4 fuse3 fuse2 fuse1 fuse0 sen_d sel4_d sel3_d sel2_d sel1_d sel0_d",
-              "+ trim4_d trim3_d trim2_d trim1_d trim0_d bleed_d comp ferrovdc", "", ".control"]
+              "+ trim4_d trim3_d trim2_d trim1_d trim0_d bleed_d comp ferrovdc", ""]
+    # Start each operating point near regulation, because from zero some points at 3.6 V and 5 mA
+    # fail gmin and source stepping and ngspice then falls back to a transient operating point.
+    # VREF is still checked at every point, so a false bandgap state still fails the run.
+    lines += [".nodeset v(vint)=1.8 v(xdut.vref)=0.595 v(xdut.vref_ss)=0.595 v(xdut.fb)=0.595", ".control"]
     for word, supply, temperature, load in points:
         lines += [f"option temp={temperature}", f"alter vsup dc={supply}", f"alter vload dc={load}"]
         lines += [f"alter vtrim{index} dc={1.8 * bit}" for index, bit in zip(range(4, -1, -1), measure.word_bits(word))]
@@ -66,7 +70,8 @@ def simulate(path, count):
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True)
     text = done.stdout + done.stderr
     path.with_suffix(".log").write_text(text)
-    bad = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))]
+    bad = [line for line in text.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))
+           or "transient op" in line.lower() or "could not be simulated" in line.lower()]
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed on {path.name}: {bad[:2] or done.returncode}")
     points = [(int(word), float(supply), float(temperature), float(load), float(vint), float(vref))
@@ -91,10 +96,12 @@ def main():
     say(f"word 0 gives {vint_by_word[0]:.4f} V, word {chosen:+d} gives {vint_by_word[chosen]:.4f} V")
 
     # Hold the chosen word over the ends of supply and load at each temperature, and at the trim
-    # point's supply and load for the drift
-    window = [(chosen, each_supply, each_temperature, each_load)
-              for each_temperature in TEMPERATURES for each_supply in SUPPLIES for each_load in LOADS]
-    window += [(chosen, supply, each_temperature, load) for each_temperature in TEMPERATURES]
+    # point's supply and load for the drift. Temperature only ever moves to the next one up, because
+    # an operating point after a jump from 105 C to -40 C can fail to converge.
+    window = []
+    for each_temperature in TEMPERATURES:
+        window += [(chosen, each_supply, each_temperature, each_load) for each_supply in SUPPLIES for each_load in LOADS]
+        window.append((chosen, supply, each_temperature, load))
     results = simulate(deck("window", folder, window), len(window))
     worst = max(results, key=lambda point: measure.error_pct(point[4], TARGET))
     say(f"worst point {worst[1]} V, {worst[2]} C, {worst[3] * 1e3:g} mA: {worst[4]:.4f} V")

@@ -20,60 +20,60 @@ last row.
      - Critical
      - The start-up kick holds until the Q1 emitter shows VEB, independent of the branch current.
        Every bench that reads VREF fails a run in which it is wrong.
-     - bgr_start: ramp, forced zero state and forced 0.3 uA state, worst start time STATUS_BGR_START.
-       The trim bench's operating points check VREF at every point: STATUS_TRIM_DC.
+     - bgr_start: ramp, forced zero state and forced 0.3 uA state, worst start time 58.9 us at tt and 63.7 us at ss_cold against 100 us, with a fourth case that starts from zero current with VDDH already up (met).
+       The trim bench's operating points check VREF at every point: every operating point right at tt, ss_cold and ff_hot after the detector gained an always-on pull-up. Before that a third of them held a false state.
    * - 2. VINT follows VDDH before the bias is up (tt, 50 us ramp): the unbiased follower lets PGATE
        fall and VINT rises toward 2.6 V.
      - High
      - The start-up holds PGATE at VDDH with a PMOS until bias and VREF are valid.
      - power_up prints the peak of VINT during the ramp (row vint_peak, 1.95 V at most):
-       STATUS_PEAK. Slow ramps of 1 and 10 ms are not run yet.
+       1.808 V at tt with no load, 1.801 V at ff_hot and 1.808 V at ss_cold with 1 mA (met). Slow ramps of 1 and 10 ms are not run yet.
    * - 3. Systematic offset of the error amplifier: EA_OUT sits about 1 V below the mirror's balance,
        a one-sided 10 mV at FB.
      - Medium to high
      - The mirror's diode leg carries replicas of the pass device and the follower, and the divider
        centres the rest at word 0.
-     - trim prints the chosen word and the untrimmed error: STATUS_UNTRIMMED.
+     - trim prints the chosen word and the untrimmed error: word 0 and +0.02% at tt, and the untrimmed error of every mismatch sample.
    * - 4. Load error after trim under-counted (ff_hot, no load): the gate swing with W = 5000 um is
        0.46 V and the load term is 0.9%.
      - Medium to high
      - The pass device is W = 10000 um, the amplifier gain is held at 40 ± 2 dB and the budget counts
        0.9% for load.
-     - trim covers 0 and 5 mA at every temperature: STATUS_ACCURACY. pass_swing (row pass_gate_swing,
-       0.45 V at most): STATUS_SWING.
+     - trim covers 0 and 5 mA at every temperature: worst 0.77% at tt over -40 to 105 C, 3.0 and 3.6 V, 0 and 5 mA (met). pass_swing (row pass_gate_swing,
+       0.45 V at most): 0.359 V at tt and 0.435 V at ff_hot after the divider was halved to 5.1 uA. It was 0.474 V at ff_hot (met).
    * - 5. Amplifier pole against the crossover spread: at 5 mA, 0.8 uF and 10 mohm the crossover
        reaches 600 kHz while the EA_OUT pole is at 0.6 to 0.7 MHz.
      - High
      - Every non-dominant pole at 2 MHz or more at the worst corner with the gain at 42 dB.
-     - loop_ac over 0 to 5 mA, 0.8 and 1.2 uF, 10 and 200 mohm: STATUS_PM.
+     - loop_ac over 0 to 5 mA, 0.8 and 1.2 uF, 10 and 200 mohm: worst 74.2 degrees at tt and 68.5 at ss_cold, both at 5 mA, 0.8 uF and 10 mohm (met).
    * - 6. Miller pole on VREF: the output-side input's gate-drain capacitance times the gain sits on
        R4 and makes a pole at 0.45 to 0.8 MHz.
      - High
      - A MIM filter capacitor on VREF, and the amplifier's reference input VREF_SS carries more than
        10 pF of its own.
-     - loop_ac drives the amplifier from the real bandgap: STATUS_PM_REAL.
+     - loop_ac drives the amplifier from the real bandgap: the figures above use the real bandgap and soft start.
    * - 7. Pole at the feedback tap: 160 to 250 kohm and the tap tree on the native gate make a pole
        at 1.0 to 1.7 MHz at ss_cold.
      - High
      - A feed-forward MIM capacitor from VINT to FB.
-     - loop_ac includes the tap tree: STATUS_PM. Range-end words 10000 and 01111 are run outside
-       CI: STATUS_RANGE_END.
+     - loop_ac includes the tap tree: worst 74.2 degrees at tt and 68.5 at ss_cold, both at 5 mA, 0.8 uF and 10 mohm (met). Range-end words 10000 and 01111 are run outside
+       CI: 65.7 degrees worst (10000 at ss_cold, 5 mA, 0.8 uF).
    * - 8. The power-up run never reads a blown fuse: near word 00000 a comparator stuck at 0 or a
        reversed bit order still scores five bits.
      - High
      - A fuse_read bench reads 10101 and 01010 through the sequencer from fuses of exactly 200 ohm
        and 10 kohm.
-     - fuse_read (row fuse_read_word) at every corner: STATUS_FUSE_READ. Power-up at words 10000 and
+     - fuse_read (row fuse_read_word) at every corner: 5 of 5 bits for every word at tt. Both planned words are palindromes, so a reversed bit order reads them correctly. A third word, 11001, was added, and the planted fault reversed_fuse_select shows that it catches that slip. Power-up at words 10000 and
        01111 is not run yet.
    * - 9. Quiescent current taken while the loop is railed: after an overshoot only the divider
        discharges VINT, and READY rises while VINT is still high.
      - Medium
      - A power-up bleed of about 1 mA on VINT, held until the word is applied and released over
        about 15 us, and READY 64 cycles after it. The figure is taken only while |FB - VREF| < 1 mV.
-     - power_up at no load prints fb_error_mv and fails the run when it is larger: STATUS_IQ.
+     - power_up at no load prints fb_error_mv and fails the run when it is larger: 40.1 uA at tt with |FB - VREF| at 0.32 mV (met). The amplifier first balanced at 1 mA and left 3.4 mV at no load, so its mirror is now unbalanced on purpose to move the balance to no load.
    * - 10. Nothing limits the pass device at start-up: at ff_hot and 3.6 V with 0.8 uF the saturated
        loop lets 0.2 to 0.3 A into VINT and an untrimmed part overshoots 1.95 V.
      - High
      - A soft start: the amplifier's reference VREF_SS ramps at 10 mV/us or less. The sequencer
        applies the latched word one step every 8 us.
-     - power_up row vint_peak at every corner, at no load and 1 mA: STATUS_PEAK.
+     - power_up row vint_peak at every corner, at no load and 1 mA: 1.808 V at tt with no load, 1.801 V at ff_hot and 1.808 V at ss_cold with 1 mA (met).

@@ -128,3 +128,17 @@ state, and the word 00000 was latched in place of 11011 (bits_ok = 1).
 **Load current source in operating points.** With an ideal 1 mA sink on VINT, some of the trim bench's
 operating points converged with VINT at -1.1 V and the pass device off. The bench load now fades out
 below 0.2 V, which leaves that solution no room.
+
+**Operating points lost in mismatch samples.** In the trim bench's mismatch run (tt, 30 samples) some
+operating points failed gmin and source stepping, and ngspice fell back to a 10 us transient operating
+point that leaves the 1 uF output unsettled (one gave VINT = 2.09 V with the pass device off). The
+bench now fails any run with such a fallback. Three attempts were made to get every sample through:
+
+1. A .nodeset near regulation (VINT 1.8 V, VREF, VREF_SS and FB 0.595 V) on every point: the point
+   that had failed converged correctly, but 3 of 30 samples still fell back at one point.
+2. Window points ordered so that the temperature only moves up one step at a time: still 3 of 30
+   (samples 10, 24 and 29), now at the last point at 105 C.
+3. itl1 = 400 and gminsteps = 20 on top: worse, 34 fallbacks in sample 10 alone.
+
+The 27 samples that ran give at most 0.23% after trim at 27 C and at most 1.16% over the window, so
+the rows vint_accuracy_mismatch and trim_mismatch stay listed as not measured until every sample runs.
