@@ -34,10 +34,10 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@touch $@
 
-# Power up at the typical corner with 1 mA and plot VINT, VREF and READY
+# Power up at the typical corner with no load and 1 mA, and plot VINT, VREF and READY at 1 mA
 power_up: all setup
-	signoff sim $(CONFIG) power_up --corner tt --at iload=1e-3 --out $(SIM_OUT)/power_up -j 1
-	$(PYTHON) scripts/plot_power_up.py $(SIM_OUT)/power_up/spec/power_up doc/power_up_tt.png
+	signoff sim $(CONFIG) power_up --corner tt --at iload=0,1e-3 --out $(SIM_OUT)/power_up -j 2
+	$(PYTHON) scripts/plot_power_up.py $(SIM_OUT)/power_up/spec/power_up/tt_iload_0.001 doc/power_up_tt.png
 
 test: all setup
 	$(PYTHON) -m pytest -q tests

@@ -15,12 +15,10 @@ from power_up import SAVED  # noqa: E402
 
 
 def main(folder, output):
-    # find the whole-circuit run of the bench
-    found = sorted(Path(folder).glob("*/power_up.dat"))
-    if len(found) != 1:
-        sys.exit(f"plot_power_up: expected one power_up.dat under {folder}, found {len(found)}")
-    print(f"plot_power_up: reading {found[0]}")
-    table = measure.read_table(found[0], SAVED)
+    # read the whole-circuit run of the bench
+    found = Path(folder) / "power_up.dat"
+    print(f"plot_power_up: reading {found}")
+    table = measure.read_table(found, SAVED)
     microseconds = [time * 1e6 for time in table["time"]]
 
     # draw VINT, VREF and READY
@@ -30,7 +28,7 @@ def main(folder, output):
     axis.plot(microseconds, table["v(ready)"], label="READY", linestyle="--")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title(f"Power-up, schematic, tt, 1 mA ({found[0].parent.name})")
+    axis.set_title(f"Power-up, schematic, tt, 1 mA ({found.parent.name})")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="lower right")
     figure.tight_layout()
