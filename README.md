@@ -29,33 +29,35 @@ Every figure below is from the schematic: the xschem netlists of the leaf cells,
 and estimated wire loads, simulated by `signoff run signoff/ferrovdc.toml` (bench and corner named).
 Rows not yet met, and parts not yet built, are listed in [signoff/pending](signoff/pending).
 
-| Row | Limit | Result | Run |
+| Row | Limit | Worst result | Bench, where |
 |---|---|---|---|
 | function_tt: VINT error after trim, whole circuit | 2.5% | 0.015% | power_up, tt, 1 mA |
-| function_all | 2.5% | 0.034% | power_up, ff_hot, 1 mA |
-| vint_accuracy: after trim, 3.0 to 3.6 V, -40 to 105 C, 0 to 5 mA | 2.5% | 0.77% | trim, tt |
+| function_all | 2.5% | 0.50% | power_up, ss_cold, 1 mA |
+| vint_accuracy: after trim, 3.0 to 3.6 V, -40 to 105 C, 0 to 5 mA | 2.5% | 0.83% | trim, ss_cold |
 | vint_accuracy_mismatch | 2.5% | 1.16% in 27 of 30 samples, 3 not measured | trim, tt, 30 samples |
-| trim_step | 0.6% | 0.53% | trim, tt |
+| trim_step | 0.6% | 0.54% | trim, ss_cold |
 | trim_mismatch: after trim at 27 C | 0.5% | 0.23% in 27 of 30 samples, 3 not measured | trim, tt, 30 samples |
 | iq: no load, fuses latched | 50 uA | 40.1 uA | power_up, tt, no load |
-| phase_margin: 0 to 5 mA, 0.8 to 1.2 uF, 10 to 200 mohm | 45 deg | 74.2 deg | loop_ac, tt |
-| undershoot: 0 to 5 mA in 1 us | 60 mV | 11.2 mV | load_step, tt |
-| psrr_1k: no load and 5 mA | 36 dB | 57.8 dB | psrr_ac, tt |
-| startup_settle: within 2%, 1 mA | 500 us | 113.5 us | power_up, tt |
-| fuse_bits | 5 | 5 | power_up, tt |
-| bgr_phase_margin | 45 deg | 61.7 deg | bgr_loop, tt |
-| bgr_startup | 100 us | 58.9 us | bgr_start, tt |
-| vint_peak: during power-up | 1.95 V | 1.808 V | power_up, tt, no load |
-| pass_gate_swing: no load to 5 mA | 0.45 V | 0.359 V | pass_swing, tt |
-| fuse_read_word: 10101, 01010, 11001 | 5 | 5 | fuse_read, tt |
-| drift (stretch) | 50 ppm/C | 45.7 ppm/C | trim, tt |
-| fuse_leak at 105 C (stretch) | 50 nA | below 1 pA | fuse_leak, tt |
+| phase_margin: 0 to 5 mA, 0.8 to 1.2 uF, 10 to 200 mohm | 45 deg | 69.2 deg | loop_ac, ss_cold, 5 mA, 0.8 uF, 10 mohm |
+| undershoot: 0 to 5 mA in 1 us | 60 mV | 16.6 mV | load_step, ff_hot, 0.8 uF, 10 mohm |
+| psrr_1k: no load and 5 mA | 36 dB | 55.5 dB | psrr_ac, ff_hot, 5 mA, 0.8 uF |
+| startup_settle: within 2%, 1 mA | 500 us | 117.3 us | power_up, ss_cold |
+| fuse_bits | 5 | 5 | power_up, every corner |
+| bgr_phase_margin | 45 deg | 58.5 deg | bgr_loop, ss_cold |
+| bgr_startup | 100 us | 63.7 us | bgr_start, ss_cold |
+| vint_peak: during power-up | 1.95 V | 1.812 V | power_up, ff_hot, no load |
+| pass_gate_swing: no load to 5 mA | 0.45 V | 0.435 V | pass_swing, ff_hot |
+| fuse_read_word: 10101, 01010, 11001 | 5 | 5 | fuse_read, every corner |
+| drift (stretch) | 50 ppm/C | 45.9 ppm/C | trim, ff_hot |
+| fuse_leak at 105 C (stretch) | 50 nA | below 1 pA | fuse_leak, every corner |
+| untrimmed error at each corner (record) | | -0.06% to +0.08% | trim, every corner |
 | untrimmed spread (record) | | sigma 1.12% over 27 samples | trim, tt, 30 samples |
-| output noise, 10 Hz to 100 kHz (record, a .noise estimate) | | 221 uV no load, 1028 uV at 5 mA | noise, tt |
+| output noise, 10 Hz to 100 kHz (record, a .noise estimate) | | 202 to 1144 uV | noise, every corner, 0 and 5 mA |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built yet | |
 
-The figures at tt come from `signoff sim signoff/ferrovdc.toml BENCH --corner tt`. Those at ss_cold and
-ff_hot come from single-corner runs of the same command, and CI runs every row at every corner.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and
+ff_hot (ff, 3.6 V, 105 C, low). The figures are the worst of one whole `signoff run` of
+signoff/ferrovdc.toml, which ended SIGNOFF OPEN.
 
 ## Getting started
 
