@@ -27,7 +27,7 @@ last row.
      - High
      - The start-up holds PGATE at VDDH with a PMOS until bias and VREF are valid.
      - power_up prints the peak of VINT during the ramp (row vint_peak, 1.95 V at most):
-       1.808 V at tt with no load, 1.801 V at ff_hot and 1.808 V at ss_cold with 1 mA (met). Slow ramps of 1 and 10 ms are not run yet.
+       worst 1.812 V at ff_hot with no load, over every corner at no load and 1 mA (met). Slow ramps of 1 and 10 ms are not run yet.
    * - 3. Systematic offset of the error amplifier: EA_OUT sits about 1 V below the mirror's balance,
        a one-sided 10 mV at FB.
      - Medium to high
@@ -39,13 +39,13 @@ last row.
      - Medium to high
      - The pass device is W = 10000 um, the amplifier gain is held at 40 ± 2 dB and the budget counts
        0.9% for load.
-     - trim covers 0 and 5 mA at every temperature: worst 0.77% at tt over -40 to 105 C, 3.0 and 3.6 V, 0 and 5 mA (met). pass_swing (row pass_gate_swing,
+     - trim covers 0 and 5 mA at every temperature: worst 0.77% at tt and 0.83% at ss_cold over -40 to 105 C, 3.0 and 3.6 V, 0 and 5 mA (met). pass_swing (row pass_gate_swing,
        0.45 V at most): 0.359 V at tt and 0.435 V at ff_hot after the divider was halved to 5.1 uA. It was 0.474 V at ff_hot (met).
    * - 5. Amplifier pole against the crossover spread: at 5 mA, 0.8 uF and 10 mohm the crossover
        reaches 600 kHz while the EA_OUT pole is at 0.6 to 0.7 MHz.
      - High
      - Every non-dominant pole at 2 MHz or more at the worst corner with the gain at 42 dB.
-     - loop_ac over 0 to 5 mA, 0.8 and 1.2 uF, 10 and 200 mohm: worst 74.2 degrees at tt and 68.5 at ss_cold, both at 5 mA, 0.8 uF and 10 mohm (met).
+     - loop_ac over 0 to 5 mA, 0.8 and 1.2 uF, 10 and 200 mohm: worst 74.2 degrees at tt and 69.2 at ss_cold, both at 5 mA, 0.8 uF and 10 mohm (met).
    * - 6. Miller pole on VREF: the output-side input's gate-drain capacitance times the gain sits on
        R4 and makes a pole at 0.45 to 0.8 MHz.
      - High
@@ -56,7 +56,7 @@ last row.
        at 1.0 to 1.7 MHz at ss_cold.
      - High
      - A feed-forward MIM capacitor from VINT to FB.
-     - loop_ac includes the tap tree: worst 74.2 degrees at tt and 68.5 at ss_cold, both at 5 mA, 0.8 uF and 10 mohm (met). Range-end words 10000 and 01111 are run outside
+     - loop_ac includes the tap tree: worst 74.2 degrees at tt and 69.2 at ss_cold, both at 5 mA, 0.8 uF and 10 mohm (met). Range-end words 10000 and 01111 are run outside
        CI: 65.7 degrees worst (10000 at ss_cold, 5 mA, 0.8 uF).
    * - 8. The power-up run never reads a blown fuse: near word 00000 a comparator stuck at 0 or a
        reversed bit order still scores five bits.
@@ -76,4 +76,4 @@ last row.
      - High
      - A soft start: the amplifier's reference VREF_SS ramps at 10 mV/us or less. The sequencer
        applies the latched word one step every 8 us.
-     - power_up row vint_peak at every corner, at no load and 1 mA: 1.808 V at tt with no load, 1.801 V at ff_hot and 1.808 V at ss_cold with 1 mA (met).
+     - power_up row vint_peak at every corner, at no load and 1 mA: worst 1.812 V at ff_hot with no load, over every corner at no load and 1 mA (met).
