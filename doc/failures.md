@@ -124,6 +124,9 @@ mirror give 1.84 mV.
 VINT reach 1.8 V only at 190 us, while the bench released POR_N at 100 us. The sequencer read the
 fuses with VINT between 0.4 and 0.9 V, the level shifter for the sense enable held its defined low
 state, and the word 00000 was latched in place of 11011 (bits_ok = 1).
+The soft start now begins within about 2 us of the pass-gate release and reaches 98% of VREF by
+117 us at the slowest corner, and the bench releases POR_N at 150 us, later than the 100 us of the
+power-up budget, so the fuses are read with VINT regulated at every corner (bits_ok = 5).
 
 **Load current source in operating points.** With an ideal 1 mA sink on VINT, some of the trim bench's
 operating points converged with VINT at -1.1 V and the pass device off. The bench load now fades out
