@@ -4,14 +4,15 @@
 
 // Pack the ports into one input and one output vector, because d_cosim maps vectors by position
 module fuse_seq_cosim (
-    input  logic [8:0]  pins_in,
+    input  logic [9:0]  pins_in,
     output logic [12:0] pins_out
 );
 
     fuse_seq sequencer (
-        .clk        (pins_in[8]),
-        .por_n      (pins_in[7]),
-        .comp       (pins_in[6]),
+        .clk        (pins_in[9]),
+        .por_n      (pins_in[8]),
+        .comp       (pins_in[7]),
+        .pgood      (pins_in[6]),
         .trim_ovr_en(pins_in[5]),
         .trim_ovr   (pins_in[4:0]),
         .sense_en   (pins_out[12]),

@@ -169,3 +169,19 @@ def parse_figures(text, names):
             raise MeasureError(f"{name} = {values[0]} is no number")
         found[name] = float(values[0])
     return found
+
+
+def first_crossing(times, values, level, rising=True, after=None):
+    """Time at which the signal first crosses level in the given direction, after a given time."""
+    start = times[0] if after is None else after
+    for index in range(len(values) - 1):
+        if times[index + 1] < start:
+            continue
+        below, above = values[index] < level, values[index + 1] >= level
+        if (rising and below and above) or (not rising and not below and not above):
+            span = values[index + 1] - values[index]
+            time = times[index] + (times[index + 1] - times[index]) * (level - values[index]) / span
+            if time >= start:
+                return time
+    direction = "rise" if rising else "fall"
+    raise MeasureError(f"the signal does not {direction} through {level:g} after {start:g} s")

@@ -2,16 +2,16 @@
 
 * The logic runs in Icarus through d_cosim. Each output leaves through a bridge with 10 ns edges and
 * 1 kohm, and reaches the IP only through its own VINT buffers.
-.subckt seq_logic CLK POR_N COMP TRIM_OVR_EN OVR4 OVR3 OVR2 OVR1 OVR0
+.subckt seq_logic CLK POR_N COMP PGOOD TRIM_OVR_EN OVR4 OVR3 OVR2 OVR1 OVR0
 + SEN_D SEL4_D SEL3_D SEL2_D SEL1_D SEL0_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D BLEED_D READY
 
 * sample the VINT-domain inputs
-abridge_in [CLK POR_N COMP TRIM_OVR_EN OVR4 OVR3 OVR2 OVR1 OVR0]
-+ [dclk dpor dcomp dovr_en dovr4 dovr3 dovr2 dovr1 dovr0] logic_in
+abridge_in [CLK POR_N COMP PGOOD TRIM_OVR_EN OVR4 OVR3 OVR2 OVR1 OVR0]
++ [dclk dpor dcomp dpgood dovr_en dovr4 dovr3 dovr2 dovr1 dovr0] logic_in
 .model logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1n fall_delay=1n
 
 * sequencer
-adut [dclk dpor dcomp dovr_en dovr4 dovr3 dovr2 dovr1 dovr0]
+adut [dclk dpor dcomp dpgood dovr_en dovr4 dovr3 dovr2 dovr1 dovr0]
 + [dsen dsel4 dsel3 dsel2 dsel1 dsel0 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dbleed dready] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fuse_seq_cosim"]
 

@@ -11,6 +11,7 @@ module fuse_seq #(
     input  logic       clk,
     input  logic       por_n,
     input  logic       comp,
+    input  logic       pgood,
     input  logic       trim_ovr_en,
     input  logic [4:0] trim_ovr,
     output logic       sense_en,
@@ -21,7 +22,7 @@ module fuse_seq #(
 );
 
     typedef enum logic [2:0] {
-        RESET,
+        IDLE,
         ENABLE,
         SCAN,
         STEP,
@@ -31,6 +32,7 @@ module fuse_seq #(
 
     state_t state;
     logic [1:0] reset_sync;
+    logic [1:0] pgood_sync;
     logic [6:0] count;
     logic [2:0] bit_index;
     logic [4:0] fuse_word;
@@ -39,6 +41,7 @@ module fuse_seq #(
     logic [4:0] target;
     logic       at_target;
     logic       step_up;
+    logic       ready_q;
 
     // synchronise reset release
     always_ff @(posedge clk or negedge por_n) begin
@@ -47,6 +50,14 @@ module fuse_seq #(
     end
 
     wire run_n = reset_sync[1];
+
+    // synchronise the analog power-good
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) pgood_sync <= 2'b00;
+        else pgood_sync <= {pgood_sync[0], pgood};
+    end
+
+    wire power_good = pgood_sync[1];
 
     // register the static override pins
     always_ff @(posedge clk or negedge run_n) begin
@@ -63,22 +74,37 @@ module fuse_seq #(
     assign at_target = (trim == target);
     assign step_up   = $signed(target) > $signed(trim);
 
+    // READY drops with PGOOD at once, ahead of the synchroniser
+    assign ready = ready_q & pgood;
+
     // read, latch, step and release
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            state     <= RESET;
+            state     <= IDLE;
             count     <= '0;
             bit_index <= '0;
             fuse_word <= 5'b00000;
             trim      <= 5'b00000;
             sense_en  <= 1'b0;
             sel       <= 5'b00000;
-            bleed     <= 1'b1;
-            ready     <= 1'b0;
+            bleed     <= 1'b0;
+            ready_q   <= 1'b0;
+        end else if (!power_good) begin
+            // Keep the trim word through a PGOOD loss: only POR_N returns it to mid-scale,
+            // because a jump of up to 16 codes at once would move VINT by 9%.
+            state     <= IDLE;
+            count     <= '0;
+            bit_index <= '0;
+            fuse_word <= 5'b00000;
+            sense_en  <= 1'b0;
+            sel       <= 5'b00000;
+            bleed     <= 1'b0;
+            ready_q   <= 1'b0;
         end else begin
             case (state)
-                RESET: begin
+                IDLE: begin
                     sense_en <= 1'b1;
+                    bleed    <= 1'b1;
                     count    <= '0;
                     state    <= ENABLE;
                 end
@@ -111,7 +137,7 @@ module fuse_seq #(
                     end
                 end
 
-                // Move one step per STEP_WAIT cycles so that VINT never sees a jump
+                // move one code every STEP_WAIT cycles
                 STEP: begin
                     if (at_target) begin
                         count <= '0;
@@ -130,8 +156,8 @@ module fuse_seq #(
                         count <= '0;
                         state <= STEP;
                     end else if (count == 7'(READY_WAIT - 1)) begin
-                        ready <= 1'b1;
-                        state <= DONE;
+                        ready_q <= 1'b1;
+                        state   <= DONE;
                     end else begin
                         count <= count + 1'b1;
                     end
@@ -140,13 +166,13 @@ module fuse_seq #(
                 // Keep following the override so that a trim search can step it
                 DONE: begin
                     if (!at_target) begin
-                        count <= '0;
-                        ready <= 1'b0;
-                        state <= STEP;
+                        count   <= '0;
+                        ready_q <= 1'b0;
+                        state   <= STEP;
                     end
                 end
 
-                default: state <= RESET;
+                default: state <= IDLE;
             endcase
         end
     end
