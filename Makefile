@@ -26,6 +26,11 @@ build/rtl/fuse_seq_cosim: rtl/fuse_seq.sv benches/fuse_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
+# Draw the bandgap core with the kit's device generators
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bgr_core.tcl </dev/null
+
 # Install the Python packages that the scripts and tests import
 setup: build/.setup
 
@@ -34,9 +39,9 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	@touch $@
 
-# Power up at the typical corner with no load and 1 mA, and plot VINT, VREF and READY at 1 mA
+# Power up at the typical corner at each row's own loads, and plot VINT, VREF and READY at 1 mA
 power_up: all setup
-	signoff sim $(CONFIG) power_up --corner tt --at iload=0,1e-3 --out $(SIM_OUT)/power_up -j 2
+	signoff sim $(CONFIG) power_up --corner tt --out $(SIM_OUT)/power_up -j 2
 	$(PYTHON) scripts/plot_power_up.py $(SIM_OUT)/power_up/spec/power_up/tt_iload_0.001 doc/power_up_tt.png
 
 test: all setup

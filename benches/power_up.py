@@ -235,7 +235,7 @@ def case_ends(folder, vddh, iload, word):
 
 def case_late(folder, vddh, word):
     """POR_N released long after VDDH, at no load: READY must wait until VINT has followed the word."""
-    stop = LATE_POR_RELEASE + 400e-6
+    stop = round(LATE_POR_RELEASE + 400e-6, 9)
     table, _ = power_up(folder, vddh, 0.0, word, por=LATE_POR_RELEASE, stop=stop)
     ready = ready_time(table, after=LATE_POR_RELEASE)
     print(f"ready_us = {ready * 1e6:.2f}")
