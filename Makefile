@@ -27,9 +27,13 @@ build/rtl/fuse_seq_cosim: rtl/fuse_seq.sv benches/fuse_seq_cosim.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # Draw the bandgap core with the kit's device generators
-.PHONY: layout
+.PHONY: layout layout_plot
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bgr_core.tcl </dev/null
+
+# Picture the drawn core for the documents
+layout_plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/bgr_core.gds doc/bgr_core_layout.png
 
 # Install the Python packages that the scripts and tests import
 setup: build/.setup
