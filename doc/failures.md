@@ -145,3 +145,21 @@ bench now fails any run with such a fallback. Three attempts were made to get ev
 
 The 27 samples that ran give at most 0.23% after trim at 27 C and at most 1.16% over the window, so
 the rows vint_accuracy_mismatch and trim_mismatch stay listed as not measured until every sample runs.
+
+## Layout of the bandgap core
+
+**pnp implant spacing.** At a 7.0 um pitch the p+ implant of neighbouring pnp cells was 0.3 um apart
+against the 0.38 um of rule psdm.1 (16 markers in the KLayout deck), because the kit's cell covers its
+whole 6.7 um square. The array is now on a 7.1 um pitch with local-interconnect bridges across the
+gaps.
+
+**Native implant spacing.** Columns of the native pair that shared guard rings at a 5.63 um pitch put
+the native implant of neighbours 0.68 um apart against the 0.7 um of rule hvntm.2 (18 KLayout and 54
+Magic markers). The pitch is now 6.0 um, with the 0.08 um between rings filled with tap and local
+interconnect.
+
+**False states of the core's own testbench.** The first ideal loop around the core alone (2 uA plus
+1e4 times the pair's current difference, unbounded) settled 21 of 30 mismatch samples at tt in wrong
+states, with VREF from -0.90 to 0.21 V, among them the state with the pnps off near 0.7 uA. The ideal
+output is now limited to 2.1 uA ± 15% with a gain of 1e5, and all 30 samples converge (bgr_core_vref,
+extracted core, VREF sigma 3.34 mV).
