@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -33,6 +34,7 @@ LOADED_FB_ERROR = 20e-3
 LEVELS = ["design/vref.spice", "design/regulator.spice", "design/fuse_read.spice", "design/ferrovdc.spice"]
 SAVED = ["v(vint)", "v(xdut.vref)", "v(xdut.vref_ss)", "v(xdut.fb)", "v(ready)", "v(pgood)", "i(vsup)",
          "v(bleed_d)", "v(trim4_d)", "v(trim3_d)", "v(trim2_d)", "v(trim1_d)", "v(trim0_d)"]
+REVERSAL = re.compile(r"time reversal \(([-+.eE0-9]+)->([-+.eE0-9]+)\) in Icarus Shim VPI")
 CLOCK = "pulse(0 1.8 0.5u 10n 10n 490n 1u)"
 
 # Fuse lengths in res_generic_po, 1 um wide: 174 ohm intact and 11.6 kohm blown at typical,
@@ -126,12 +128,26 @@ def simulate(path):
     log = path.with_suffix(".log")
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-           or "transient op" in line.lower()]
+    lines = (done.stdout + done.stderr).splitlines()
+    bad = [line for line in lines
+           if (line.lstrip().lower().startswith(("error", "fatal")) and not harmless_reversal(line))
+           or "timestep too small" in line.lower() or "transient op" in line.lower()]
+    reversals = sum(1 for line in lines if harmless_reversal(line))
+    if reversals:
+        say(f"{path.name}: {reversals} sub-nanosecond time reversals passed to the logic")
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed on {path.name}: {bad[:2] or done.returncode}; see {log}")
     return measure.read_table(path.with_suffix(".dat"), SAVED)
+
+
+def harmless_reversal(line):
+    """A step that ngspice rejected after the logic had seen it, by less than a nanosecond.
+
+    The logic changes state only on clock edges 500 ns apart, so a reversal this small cannot
+    reorder two events. A larger one fails the run.
+    """
+    found = REVERSAL.search(line)
+    return bool(found) and 0 <= float(found.group(1)) - float(found.group(2)) < 1e-9
 
 
 def output_word(table, time):

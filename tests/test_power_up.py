@@ -36,3 +36,16 @@ def test_missing_edge_fails():
         measure.first_crossing(TIMES, [0.0] * 6, 0.9)
     with pytest.raises(measure.MeasureError):
         measure.first_crossing(TIMES, PULSE, 0.9, after=4.0)
+
+
+def test_sub_nanosecond_reversal_is_tolerated():
+    import power_up
+    print("test: a 0.6 ps reversal passes, a 100 us one and a garbled one do not")
+    small = "Error: time reversal (0.000506508->0.0005065073697) in Icarus Shim VPI!"
+    large = "Error: time reversal (0.000506508->0.000406508) in Icarus Shim VPI!"
+    forward = "Error: time reversal (0.000506507->0.000506508) in Icarus Shim VPI!"
+    assert power_up.harmless_reversal(small)
+    assert not power_up.harmless_reversal(large)
+    assert not power_up.harmless_reversal(forward)
+    assert not power_up.harmless_reversal("Error: time reversal (abc->0.1) in Icarus Shim VPI!")
+    assert not power_up.harmless_reversal("Error: unknown subckt")
