@@ -8,7 +8,7 @@ vh vh 0 {vh}
 vl vl 0 {vl}
 
 * reference and bias lines, pass gate load
-xref vh 0 vref vref_ss nb nc pb pc pgate vref
+xref vh 0 vref vref_ss nb nc pb pc pgate vok vref
 cpgate pgate 0 7p
 
 * hold enable and selects low through 1 kohm
@@ -37,17 +37,22 @@ cf2 fuse2 0 3p
 cf1 fuse1 0 3p
 cf0 fuse0 0 3p
 
-xfr vh vl 0 fuse4 fuse3 fuse2 fuse1 fuse0 sel4 sel3 sel2 sel1 sel0 sen comp nb nc pb pc fuse_read
+* meter the fuse path's own VDDH current
+vmh vh vh_fuse 0
+xfr vh_fuse vl 0 fuse4 fuse3 fuse2 fuse1 fuse0 sel4 sel3 sel2 sel1 sel0 sen comp nb nc pb pc fuse_read
 ccomp comp 0 20f
 
 .control
-save i(vm4) i(vm3) i(vm2) i(vm1) i(vm0)
+save i(vm4) i(vm3) i(vm2) i(vm1) i(vm0) i(vmh)
 
-* settle, then average the current into the fuses
+* settle, then average the current into the fuses and the path's VDDH current
 tran 100n 20u
 let ileak = i(vm4) + i(vm3) + i(vm2) + i(vm1) + i(vm0)
 meas tran leak avg ileak from=10u to=20u
+meas tran vddh_current avg i(vmh) from=10u to=20u
 let leak_na = leak*1e9
+let fuse_vddh_na = vddh_current*1e9
 echo "leak_na = $&leak_na"
+echo "fuse_vddh_na = $&fuse_vddh_na"
 .endc
 .end

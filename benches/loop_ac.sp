@@ -7,7 +7,7 @@ regulator loop gain by Tian's method
 
 * supply, reference and regulator
 vddh vddh 0 {vdd}
-xref vddh 0 vref vref_ss nb nc pb pc pgate vref
+xref vddh 0 vref vref_ss nb nc pb pc pgate vok vref
 xreg vddh 0 vref_ss vint sense fb pgate nb nc pb pc t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b regulator_loop
 
 * Break the loop between VINT and the divider's input. The probe is closed at DC, so the
@@ -28,11 +28,27 @@ iload vint 0 {iload}
 cout vint cesr {cout}
 resr cesr 0 {esr}
 
+* A second bandgap, powered up from zero, gives the corner's settled VREF to check the first against
+vtrue vddh_true 0 pwl(0 0 50u {vdd})
+xtrue vddh_true 0 vref_true vref_ss_true nb_true nc_true pb_true pc_true pgate_true vok_true vref
+cpgate_true pgate_true 0 10p
+
 .control
+* settle the second bandgap, then save everything again for what follows
+save v(vref_true)
+tran 1u 600u
+meas tran vref_true_early avg v(vref_true) from = 480u to = 500u
+meas tran vref_true avg v(vref_true) from = 580u to = 600u
+let vref_drift_mv = 1000 * abs(vref_true - vref_true_early)
+delete all
 op
-let vref_v = v(vref_ss)
+let vref_v = v(vref)
+let vref_true_v = tran1.vref_true
+let vref_error_mv = 1000 * abs(v(vref) - tran1.vref_true)
+let soft_start_mv = 1000 * abs(v(vref_ss) - v(vref))
 let fb_error_mv = 1000 * abs(v(fb) - v(vref_ss))
 echo "vref_v = $&vref_v"
+echo "vref_true_v = $&vref_true_v"
 echo "fb_error_mv = $&fb_error_mv"
 
 * inject a voltage
@@ -69,11 +85,11 @@ meas ac ea_pole_hz when amp_drop = -3 fall = 1
 meas ac pgate_pole_hz when follower_drop = -3 fall = 1
 meas ac fb_lead_deg find divider_deg at = ugf_hz
 
-* Print the margin only while the reference is valid and the loop regulates.
-if op1.vref_v > 0.5 and op1.vref_v < 0.7 and op1.fb_error_mv < 20
+* Print the margin only with VREF at its settled value, the soft start over and the loop regulating
+if tran1.vref_drift_mv < 0.1 and op1.vref_error_mv < 0.5 and op1.soft_start_mv < 0.1 and op1.fb_error_mv < 10
   echo "pm_deg = $&pm_deg"
 else
-  echo "loop_ac: reference or loop out of regulation, no margin figure"
+  echo "loop_ac: reference off its settled value or loop out of regulation, no margin figure"
 end
 .endc
 .end

@@ -185,3 +185,56 @@ def first_crossing(times, values, level, rising=True, after=None):
                 return time
     direction = "rise" if rising else "fall"
     raise MeasureError(f"the signal does not {direction} through {level:g} after {start:g} s")
+
+
+SIMULATOR_TROUBLE = ("transient op", "error", "aborted", "timestep too small", "could not be simulated", "fatal")
+
+
+def operating_points(text, count):
+    """Read a run of numbered operating points, each printed between 'begin N' and 'point N name=value ...'.
+
+    Returns the figures of every point before the first one whose block holds a simulator failure
+    (a transient operating point, an error), and that point's index with the offending line, or
+    None and None when all count points ran.
+    """
+    points, current, done = {}, None, set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "begin":
+            if not words[1].isdigit() or int(words[1]) != len(done):
+                raise MeasureError(f"operating point {words[1]} begins out of order")
+            current = int(words[1])
+        elif words and words[0] == "point":
+            if current is None or len(words) < 3 or words[1] != str(current):
+                raise MeasureError(f"result line out of place: {line.strip()[:80]}")
+            figures = {}
+            for word in words[2:]:
+                name, _, value = word.partition("=")
+                if not name or not _is_number(value):
+                    raise MeasureError(f"point {current}: cannot read {word}")
+                figures[name] = float(value)
+            points[current] = figures
+            done.add(current)
+            current = None
+        elif any(trouble in line.lower() for trouble in SIMULATOR_TROUBLE):
+            if current is None:
+                raise MeasureError(f"ngspice between operating points: {line.strip()[:80]}")
+            return points, current, line.strip()
+    if current is not None or len(points) != count:
+        raise MeasureError(f"{len(points)} of {count} operating points were printed")
+    return points, None, None
+
+
+def regulation_problem(vref, vref_ss, fb, true_vref, vref_band, soft_start_band, fb_band):
+    """Why a state of the regulator is not the regulating one, or None when it is.
+
+    VREF must lie within vref_band of its settled value, VREF_SS within soft_start_band of VREF (the
+    soft start over), and FB within fb_band of VREF_SS (the loop closed).
+    """
+    if abs(vref - true_vref) > vref_band:
+        return f"VREF is {vref:.5f} V against {true_vref:.5f} V settled"
+    if abs(vref_ss - vref) > soft_start_band:
+        return f"VREF_SS is {vref_ss:.5f} V against VREF {vref:.5f} V, so the soft start is not over"
+    if abs(fb - vref_ss) > fb_band:
+        return f"FB is {(fb - vref_ss) * 1e3:+.2f} mV from VREF_SS, so the loop does not regulate"
+    return None

@@ -22,8 +22,7 @@ C {devices/lab_pin.sym} -400 -730 0 0 {name=l1 lab=VINT}
 C {devices/lab_pin.sym} -400 -670 0 0 {name=l2 lab=tap0}
 C {devices/lab_pin.sym} -420 -700 0 0 {name=l3 lab=VSS}
 T {top of the string, 228 kohm
-the whole string is 355 kohm, 5.1 uA at 1.80 V, so that the pass device
-never runs below 5 uA and its gate swing to 5 mA stays under 0.45 V at ff_hot} -370 -720 0 0 0.2 0.2 {}
+the whole string is 355 kohm, 5.1 uA at 1.80 V} -370 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 -600 0 0 {name=RSEG0 W=2 L=2.95 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 -630 0 0 {name=l4 lab=tap0}
 C {devices/lab_pin.sym} -400 -570 0 0 {name=l5 lab=tap1}
@@ -162,6 +161,13 @@ C {devices/lab_pin.sym} -200 -670 0 0 {name=l101 lab=VINT}
 T {feed-forward, 0.3 pF
 zero near 2 MHz against the tap's pole
 bottom plate (c1) on VINT, the low-impedance side} -170 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -200 -500 0 0 {name=RPRE W=0.35 L=2217 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 -530 0 0 {name=l350 lab=VINT}
+C {devices/lab_pin.sym} -200 -470 0 0 {name=l351 lab=VSS}
+C {devices/lab_pin.sym} -220 -500 0 0 {name=l352 lab=VSS}
+T {preload, 2.2 Mohm, 0.8 uA at 1.80 V
+with the string it keeps the pass device above about 5 uA even at the high-sheet corner,
+so the gate swing to 5 mA stays under 0.45 V at ff and 105 C. The taps do not see it} -170 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -600 0 0 {name=MS1_0 W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -630 0 0 {name=l102 lab=tap0}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l103 lab=T0B}

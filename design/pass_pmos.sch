@@ -13,7 +13,8 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=PGATE}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=VINT}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDH}
 T {pass device, 20 um fingers
-gate swing from the divider's 5 uA to 5 mA: 0.36 V at tt, 0.29 V at ss_cold, 0.43 V at ff_hot
-ff_hot is set by the 134 mV/decade subthreshold slope, so more W buys little
+gate swing from the divider's 5.9 uA to 5 mA: 0.35 V at tt, 0.29 V at ss_cold, 0.43 V at ff_hot,
+0.44 V at ff and 105 C with the high-sheet corner
+the hot corners are set by the 134 mV/decade subthreshold slope, so more W buys little
 and the least current matters more
 gate about 10 pF at 5 mA} 80 -40 0 0 0.2 0.2 {}

@@ -156,3 +156,79 @@ def test_figures_must_be_printed_once():
         measure.parse_figures("vint = nan\n", ["vint"])
     with pytest.raises(measure.MeasureError):
         measure.parse_figures(text, ["iq"])
+
+
+# operating points printed by the trim bench
+def test_operating_points_of_a_clean_run():
+    text = (CASES / "op_points_clean.log").read_text()
+    points, failure, line = measure.operating_points(text, 3)
+    assert failure is None and line is None
+    assert sorted(points) == [0, 1, 2]
+    assert points[0] == {"vint": 1.76538, "vref": 0.595041, "vref_ss": 0.595041, "fb": 0.592206}
+    assert points[2]["fb"] == 0.591371
+
+
+def test_operating_points_stop_at_a_transient_fallback():
+    text = (CASES / "op_points_fallback.log").read_text()
+    points, failure, line = measure.operating_points(text, 3)
+    assert failure == 1
+    assert "transient op" in line.lower()
+    assert list(points) == [0]
+    assert points[0]["vint"] == 1.80609
+
+
+def test_operating_points_refuse_a_garbled_figure():
+    with pytest.raises(measure.MeasureError):
+        measure.operating_points((CASES / "op_points_garbled.log").read_text(), 2)
+
+
+def test_operating_points_refuse_a_missing_point():
+    with pytest.raises(measure.MeasureError):
+        measure.operating_points((CASES / "op_points_truncated.log").read_text(), 2)
+    with pytest.raises(measure.MeasureError):
+        measure.operating_points((CASES / "op_points_clean.log").read_text(), 4)
+
+
+def test_operating_points_refuse_an_error_between_points():
+    text = "begin 0\npoint 0 vint=1.8\nError: no such device vtrim5\nbegin 1\npoint 1 vint=1.8\n"
+    with pytest.raises(measure.MeasureError):
+        measure.operating_points(text, 2)
+
+
+def test_operating_points_refuse_a_point_out_of_order():
+    with pytest.raises(measure.MeasureError):
+        measure.operating_points("begin 0\npoint 1 vint=1.8\n", 1)
+    with pytest.raises(measure.MeasureError):
+        measure.operating_points("begin 1\npoint 1 vint=1.8\n", 1)
+
+
+# regulating state
+def regulation(vref=0.595, vref_ss=0.595, fb=0.592, true_vref=0.5952):
+    return measure.regulation_problem(vref, vref_ss, fb, true_vref, 1e-3, 0.1e-3, 10e-3)
+
+
+def test_regulating_state_passes():
+    assert regulation() is None
+    assert regulation(fb=0.595 - 8e-3) is None
+    assert regulation(fb=0.595 + 8e-3) is None
+
+
+def test_reference_off_its_settled_value_fails_either_side():
+    assert "VREF is" in regulation(vref=0.5935, vref_ss=0.5935, fb=0.5935)
+    assert "VREF is" in regulation(vref=0.5969, vref_ss=0.5969, fb=0.5969)
+    assert regulation(vref=0.5961, vref_ss=0.5961, fb=0.5961) is None
+
+
+def test_unfinished_soft_start_fails():
+    assert "soft start" in regulation(vref_ss=0.5948, fb=0.5948)
+    assert "soft start" in regulation(vref_ss=0.5952, fb=0.5952)
+    assert regulation(vref_ss=0.59495, fb=0.59495) is None
+
+
+def test_open_loop_fails_either_side():
+    assert "+12.00 mV" in regulation(fb=0.607)
+    assert "-12.00 mV" in regulation(fb=0.583)
+
+
+def test_reference_is_judged_first():
+    assert "VREF is" in regulation(vref=0.542, vref_ss=0.1, fb=0.0)

@@ -1,0 +1,76 @@
+regulator response to a 100 mV VDDH step up and back down at 5 mA
+.param cout=1u esr=0.1
+
+.include design/regulator.spice
+* bandgap, bias lines and start-up
+.include design/vref.spice
+
+* supply through its source resistance, up 100 mV at 20 us and back at 120 us, 1 us edges
+vsup sup 0 pwl(0 {vdd} 20u {vdd} 21u {vdd + 0.1} 120u {vdd + 0.1} 121u {vdd})
+rsup sup vddh 0.5
+
+* reference and regulator
+xref vddh 0 vref vref_ss nb nc pb pc pgate vok vref
+xreg vddh 0 vref_ss vint fb pgate nb nc pb pc t4 t3 t2 t1 t0 t4b t3b t2b t1b t0b regulator
+
+* trim word 0 through the level shifters, inputs held low through 1 kohm
+rtrim_low trim_low 0 1k
+xup4 vddh vint 0 trim_low t4 t4b lvl_up
+xup3 vddh vint 0 trim_low t3 t3b lvl_up
+xup2 vddh vint 0 trim_low t2 t2b lvl_up
+xup1 vddh vint 0 trim_low t1 t1b lvl_up
+xup0 vddh vint 0 trim_low t0 t0b lvl_up
+
+* 5 mA load and output capacitor
+iload vint 0 5m
+cout vint cesr {cout}
+resr cesr 0 {esr}
+
+* A second bandgap, powered up from zero, gives the corner's settled VREF to check the first against
+vtrue vddh_true 0 pwl(0 0 50u {vdd})
+xtrue vddh_true 0 vref_true vref_ss_true nb_true nc_true pb_true pc_true pgate_true vok_true vref
+cpgate_true pgate_true 0 10p
+
+.control
+* settle the second bandgap
+save v(vref_true)
+tran 1u 600u
+meas tran vref_true_early avg v(vref_true) from = 480u to = 500u
+meas tran vref_true avg v(vref_true) from = 580u to = 600u
+
+* step the supply up and back down
+save v(vint) v(fb) v(vref) v(vref_ss)
+tran 10n 220u 0 20n
+meas tran vref_before find v(vref) at = 19u
+meas tran vref_ss_before find v(vref_ss) at = 19u
+meas tran fb_before find v(fb) at = 19u
+meas tran vint_before find v(vint) at = 19u
+meas tran vint_low min v(vint) from = 20u to = 220u
+meas tran vint_high max v(vint) from = 20u to = 220u
+
+let vref_error_mv = 1000 * abs(vref_before - tran1.vref_true)
+let vref_drift_mv = 1000 * abs(tran1.vref_true - tran1.vref_true_early)
+let soft_start_mv = 1000 * abs(vref_ss_before - vref_before)
+let fb_error_mv = 1000 * abs(fb_before - vref_ss_before)
+let rise_mv = 1000 * (vint_high - vint_before)
+let fall_mv = 1000 * (vint_before - vint_low)
+let line_dev_mv = rise_mv
+if fall_mv > rise_mv
+  let line_dev_mv = fall_mv
+end
+let vref_v = vref_before
+let vref_true_v = tran1.vref_true
+echo "vref_v = $&vref_v"
+echo "vref_true_v = $&vref_true_v"
+echo "fb_error_mv = $&fb_error_mv"
+echo "line_rise_mv = $&rise_mv"
+echo "line_fall_mv = $&fall_mv"
+
+* Print the deviation only with VREF at its settled value, the soft start over and the loop regulating
+if vref_drift_mv < 0.1 and vref_error_mv < 0.5 and soft_start_mv < 0.1 and fb_error_mv < 10
+  echo "line_dev_mv = $&line_dev_mv"
+else
+  echo "line_step: reference off its settled value or loop out of regulation, no figure"
+end
+.endc
+.end
