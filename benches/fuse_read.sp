@@ -32,7 +32,7 @@ cpin1 fuse1 0 2p
 cpin0 fuse0 0 2p
 
 * reference and bias, pass gate load
-xref vddh 0 vref vref_ss nb nc pb pc pgate vref
+xref vddh 0 vref vref_ss nb nc pb pc pgate vok vref
 cpgate pgate 0 7p
 
 * sense path and its buffers
@@ -44,11 +44,13 @@ xbuf_sel2 vint 0 sel2_d sel2 dig_buf
 xbuf_sel1 vint 0 sel1_d sel1 dig_buf
 xbuf_sel0 vint 0 sel0_d sel0 dig_buf
 
-* clock and reset through 1 kohm
+* clock, reset and power-good through 1 kohm
 vclk clk_src 0 pulse(0 {vlogic} 0.5u 10n 10n 490n 1u)
 rclk clk_src clk 1k
 vpor por_src 0 pwl(0 0 5u 0 5.1u {vlogic})
 rpor por_src por_n 1k
+vpgood pgood_src 0 {vlogic}
+rpgood pgood_src pgood 1k
 rovr ovr_en 0 1k
 rovr4 ovr4 0 1k
 rovr3 ovr3 0 1k
@@ -57,7 +59,7 @@ rovr1 ovr1 0 1k
 rovr0 ovr0 0 1k
 
 * sequencer; its trim outputs end at the word it latched
-xlogic clk por_n comp ovr_en ovr4 ovr3 ovr2 ovr1 ovr0 sen_d sel4_d sel3_d sel2_d sel1_d sel0_d
+xlogic clk por_n comp pgood ovr_en ovr4 ovr3 ovr2 ovr1 ovr0 sen_d sel4_d sel3_d sel2_d sel1_d sel0_d
 + trim4_d trim3_d trim2_d trim1_d trim0_d bleed_d ready seq_logic
 ctrim4 trim4_d 0 50f
 ctrim3 trim3_d 0 50f

@@ -1,10 +1,10 @@
 * ferrovdc top level
 
 .subckt ferrovdc VDDH VSS VINT FUSE4 FUSE3 FUSE2 FUSE1 FUSE0
-+ SEN_D SEL4_D SEL3_D SEL2_D SEL1_D SEL0_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D BLEED_D COMP
++ SEN_D SEL4_D SEL3_D SEL2_D SEL1_D SEL0_D TRIM4_D TRIM3_D TRIM2_D TRIM1_D TRIM0_D BLEED_D COMP PGOOD
 
 * reference, bias and start-up
-xref VDDH VSS VREF VREF_SS NB NC PB PC PGATE vref
+xref VDDH VSS VREF VREF_SS NB NC PB PC PGATE VOK vref
 
 * regulator loop
 xreg VDDH VSS VREF_SS VINT FB PGATE NB NC PB PC T4 T3 T2 T1 T0 T4B T3B T2B T1B T0B regulator
@@ -36,6 +36,10 @@ xup0 VDDH VINT VSS TRIM0 T0 T0B lvl_up
 * power-up bleed
 xbleed VINT VSS BLEED bleed
 
+* PGOOD follows VINT through a PMOS. The pgood window cell is not placed yet, because its window
+* moves with PB whenever the fuse sense path switches on.
+xpgood_tie PGOOD VSS VINT VINT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+
 * Estimated wire loads of the nets between blocks
 cw_vref VREF VSS 20f
 cw_vref_ss VREF_SS VSS 30f
@@ -61,4 +65,5 @@ cw_sel2 SEL2 VSS 10f
 cw_sel1 SEL1 VSS 10f
 cw_sel0 SEL0 VSS 10f
 cw_bleed BLEED VSS 10f
+cw_vok VOK VSS 20f
 .ends ferrovdc

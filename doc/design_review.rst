@@ -77,3 +77,107 @@ last row.
      - A soft start: the amplifier's reference VREF_SS ramps at 10 mV/us or less. The sequencer
        applies the latched word one step every 8 us.
      - power_up row vint_peak at every corner, at no load and 1 mA: worst 1.812 V at ff_hot with no load, over every corner at no load and 1 mA (met).
+
+Review of the first cut
+-----------------------
+
+The first cut was simulated and read against the five corners of the specification. Figures are
+from the schematic with the bandgap core extracted (capacitance only), and name their bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - At fs the start-up never lets go: VREF 0.627 V at 27 C, 1.206 V at fs_cold.
+     - Critical
+     - The detector compares two currents from the core's own mirror.
+     - bgr_start at fs_cold: VREF 0.5917 V, as its forced-off copy, start 58.4 us (met).
+   * - Benches accept a wrong reference (bgr_start, trim, bgr_loop).
+     - High
+     - VREF is held to a settled copy at the same corner and temperature, the soft start must be
+       over and the loop regulating; bgr_loop prints no margin under 20 dB of DC gain.
+     - Every regulator bench, trim and bgr_start carry the check. It does not catch a fault that
+       both copies share, which only the rows catch.
+   * - Ill-conditioned operating points: 3 of 30 samples lost a trim point.
+     - High
+     - Lost points are continued by a settled transient in a fresh process.
+     - trim, tt, 30 samples: every sample measured, 1.256% and 0.246% worst (met). Gmin stepping is
+       still needed at every point (high loop gain, not floating nodes).
+   * - Pass gate swing 0.4515 V at ff, 3.6 V, 105 C with high sheet resistance.
+     - Medium
+     - 2.2 Mohm preload on VINT in fb_div.
+     - pass_swing at the crossings: 0.4426 V worst (met).
+   * - VINT follows a slow VDDH ramp to 2.28 V.
+     - High
+     - uvlo holds PGATE at VDDH and re-arms the soft start while VDDH is low.
+     - slow_ramp and uvlo benches at every corner (rows slow_ramp_peak, uvlo_rise and the falling
+       threshold); results are those of the whole sign-off run.
+   * - Fuses read before the supplies are up.
+     - High
+     - The sequencer reads only while PGOOD is high. PGOOD follows VINT until the pgood window cell
+       is placed (listed in signoff/pending).
+     - power_up releases POR_N at 10 us, before VDDH is up: 5 of 5 bits at tt (power_up).
+   * - The bleed never ends without a clock.
+     - High
+     - The bleed is off in reset and ends by an analog time-out from its own start.
+     - no_clock at tt: 42.7 uA with no clock (met); 69.3 uA with the clock stopped in the scan,
+       because the sense path stays on (unmet, listed).
+   * - Power-up has applied only word 00000.
+     - High
+     - power_up_ends blows 10000 and 01111.
+     - tt, ss_cold, ff_hot: 5 bits, peak 1.9307 V worst (01111 at tt), settling 217.5 us worst
+       (10000 at ss_cold) (met).
+   * - Comparator offset on record was half the simulated one.
+     - Low
+     - The record is corrected.
+     - 30 samples at tt: sigma 2.62 mV, 3 sigma 7.9 mV against the 10 mV budget.
+   * - bgr_start loaded the reference with ideal sources.
+     - Medium
+     - It now loads each copy with the real amplifier input and follower path.
+     - bgr_start at every corner.
+   * - fuse_leak counted only the current into the fuses.
+     - Low
+     - It also prints the fuse path's VDDH current at 105 C.
+     - fuse_leak: 0.44 to 6.58 nA at 105 C (record).
+   * - The README's main command failed on a fresh clone.
+     - Medium
+     - make power_up runs each row at its own loads; .ci/run runs it.
+     - make power_up in .ci/run.
+
+Review of the under-voltage and power-good change
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - A PGOOD loss drops the trim word to mid-scale in one jump.
+     - High
+     - PGOOD clears READY, the scan and the fuse word, and keeps the trim word. Only POR_N clears it.
+     - brown_out (rows brownout_peak, brownout_recovery, brownout_word); seq_tb is not written yet.
+   * - The lock-out releases a full reference into a railed loop.
+     - High
+     - VOK low re-arms the soft start like the start-up's own hold.
+     - brown_out, dip to 2.3 V with 0.8 uF, and slow_ramp.
+   * - The bleed time-out misses a late POR_N.
+     - High
+     - The bleed rises when the read starts and its time-out counts from that start.
+     - power_up_late, word 10000, POR_N at 2 ms, no load: 5 bits and 0.5 mV |FB - VREF_SS| at READY
+       at tt with PGOOD tied (met there).
+   * - The falling threshold and the amplifier's headroom overlap.
+     - High
+     - uvlo thresholds placed between the amplifier's regulating limit and 3.0 V.
+     - uvlo bench at every corner and over 30 samples.
+   * - PGOOD from the bypass timer uses up the settling budget.
+     - Medium
+     - PGOOD from an FB window. The window cell is drawn but not placed, because its levels move
+       with PB when the sense path switches (listed in signoff/pending).
+     - power_up_ends: 217.5 us worst settling at tt, ss_cold and ff_hot.

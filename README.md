@@ -34,10 +34,10 @@ Rows not yet met, and parts not yet built, are listed in [signoff/pending](signo
 | function_tt: VINT error after trim, whole circuit | 2.5% | 0.015% | power_up, tt, 1 mA |
 | function_all | 2.5% | 0.50% | power_up, ss_cold, 1 mA |
 | vint_accuracy: after trim, 3.0 to 3.6 V, -40 to 105 C, 0 to 5 mA | 2.5% | 0.83% | trim, ss_cold |
-| vint_accuracy_mismatch | 2.5% | 1.16% in 27 of 30 samples, 3 not measured | trim, tt, 30 samples |
+| vint_accuracy_mismatch | 2.5% | 1.256% over 30 samples | trim, tt, 30 samples |
 | trim_step | 0.6% | 0.54% | trim, ss_cold |
-| trim_mismatch: after trim at 27 C | 0.5% | 0.23% in 27 of 30 samples, 3 not measured | trim, tt, 30 samples |
-| iq: no load, fuses latched | 50 uA | 40.1 uA | power_up, tt, no load |
+| trim_mismatch: after trim at 27 C | 0.5% | 0.246% over 30 samples | trim, tt, 30 samples |
+| iq: no load, fuses latched | 50 uA | 42.0 uA | power_up, tt, no load |
 | phase_margin: 0 to 5 mA, 0.8 to 1.2 uF, 10 to 200 mohm | 45 deg | 69.2 deg | loop_ac, ss_cold, 5 mA, 0.8 uF, 10 mohm |
 | undershoot: 0 to 5 mA in 1 us | 60 mV | 16.6 mV | load_step, ff_hot, 0.8 uF, 10 mohm |
 | psrr_1k: no load and 5 mA | 36 dB | 55.5 dB | psrr_ac, ff_hot, 5 mA, 0.8 uF |
@@ -46,18 +46,45 @@ Rows not yet met, and parts not yet built, are listed in [signoff/pending](signo
 | bgr_phase_margin | 45 deg | 58.5 deg | bgr_loop, ss_cold |
 | bgr_startup | 100 us | 63.7 us | bgr_start, ss_cold |
 | vint_peak: during power-up | 1.95 V | 1.812 V | power_up, ff_hot, no load |
-| pass_gate_swing: no load to 5 mA | 0.45 V | 0.435 V | pass_swing, ff_hot |
+| pass_gate_swing: no load to 5 mA | 0.45 V | 0.435 V (0.4426 V at the crossings) | pass_swing, sf_hot |
 | fuse_read_word: 10101, 01010, 11001 | 5 | 5 | fuse_read, every corner |
 | drift (stretch) | 50 ppm/C | 45.9 ppm/C | trim, ff_hot |
 | fuse_leak at 105 C (stretch) | 50 nA | below 1 pA | fuse_leak, every corner |
 | untrimmed error at each corner (record) | | -0.06% to +0.08% | trim, every corner |
-| untrimmed spread (record) | | sigma 1.12% over 27 samples | trim, tt, 30 samples |
+| untrimmed spread (record) | | sigma 1.086% over 30 samples | trim, tt, 30 samples |
 | output noise, 10 Hz to 100 kHz (record, a .noise estimate) | | 202 to 1144 uV | noise, every corner, 0 and 5 mA |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built yet | |
 
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and
-ff_hot (ff, 3.6 V, 105 C, low). The figures are the worst of one whole `signoff run` of
-signoff/ferrovdc.toml, which ended SIGNOFF OPEN.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high),
+ff_hot (ff, 3.6 V, 105 C, low), fs_cold (fs, 3.6 V, -40 C) and sf_hot (sf, 3.0 V, 105 C). Rows whose
+figures changed with the corner fixes were rerun bench by bench with `signoff sim` with the bandgap core
+extracted (capacitance only); the other figures are from the schematic run of the first cut at three
+corners. The extracted core alone is signed off by `signoff run signoff/bgr_core.toml` (DRC, LVS, VREF
+within 0.001% of the schematic at tt, ss_cold and ff_hot). The crossings of signoff/crossings.toml (ss at
+3.6 V and -40 C, ff at 3.0 V and 105 C, passives against transistors, fs and sf at 27 C) met every row of
+the short benches: phase margin 67.4 deg, undershoot 16.3 mV, psrr_1k 54.7 dB, pass gate swing
+0.4426 V, bgr phase margin 57.2 deg, bgr start-up 67.4 us, and 5 fuse bits (worst of each).
+
+![bandgap core layout](doc/bgr_core_layout.png)
+
+
+## Power-up, power-good and reset
+
+The sequencer runs on VINT from CLK (1 MHz). POR_N is the chip's reset and may be released at any
+time, before VDDH is up too. The fuses are read only while PGOOD is high. In this release PGOOD follows VINT,
+so a read never runs with VINT unpowered. The planned PGOOD from an FB window and the lock-out is not
+placed yet (see signoff/pending).
+
+| Event | Sequencer action |
+|---|---|
+| POR_N low | trim word to mid-scale (00000), sense path off, bleed off, READY low |
+| PGOOD high after POR_N | sense path on, bleed on, the five fuses read, the word walked to the read word one code every 8 us, bleed off, READY after 64 more cycles |
+| PGOOD low | READY, the scan and the fuse word are cleared, the trim word is kept, a fresh read starts when PGOOD returns |
+| CLK stopped | the bleed ends by itself within 1 ms of its start, VINT regulates at the word reached, READY stays low |
+
+READY is high only while PGOOD is high. A brown-out of VDDH below 3.0 V is not ridden through
+regulated: the lock-out holds the pass device off and re-arms the soft start, VINT stays at or below
+1.95 V, and it returns to its trimmed value with the kept word once VDDH is back.
 
 ## Getting started
 
@@ -91,6 +118,7 @@ runs the tests, runs `signoff run` on each configuration in signoff/, and prints
 | Folder | Contents |
 |---|---|
 | design/ | one xschem leaf cell a block, and the hand-written SPICE levels above them (vref, regulator, fuse_read, ferrovdc) |
+| layout/ | the bandgap core in Magic Tcl (`make layout`, `make layout_plot`) |
 | rtl/ | the fuse sequencer in SystemVerilog |
 | benches/ | ngspice decks, the whole-circuit bench scripts and their measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

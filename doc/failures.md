@@ -113,7 +113,9 @@ W = 40 for the 20-unit sources and W = 8 for the 4-unit ones, with the same drop
 
 **Comparator offset at the edge of its budget.** A W = 20, L = 2 pair with a W = 4, L = 2 mirror gave
 sigma = 2.96 mV (9.7 mV at 3 sigma with the systematic part). A W = 40, L = 2 pair and a W = 8, L = 4
-mirror give 1.84 mV.
+mirror give 1.84 mV. That figure was wrong: 30 samples at tt (seeds 1 to 30, the selected pin swept by
+a DC source in 20 uV steps, offset taken as V(SN) - V(RN) where COMPH crosses 1.65 V) give sigma =
+2.62 mV, mean 0.08 mV and a range of -4.9 to +5.9 mV. 3 sigma is 7.9 mV, inside the 10 mV budget.
 
 **Bleed released too fast.** With the gate resistor at L = 3000 um the bleed current fell from 90% to
 10% in 10 to 13 us. At L = 4000 um it takes 13 to 17 us.
@@ -163,3 +165,28 @@ interconnect.
 states, with VREF from -0.90 to 0.21 V, among them the state with the pnps off near 0.7 uA. The ideal
 output is now limited to 2.1 uA ± 15% with a gain of 1e5, and all 30 samples converge (bgr_core_vref,
 extracted core, VREF sigma 3.34 mV).
+
+## Corners, crossings and mismatch
+
+**Start-up detector at fs.** At fs the detector's 20/1 NMOS on V1 (Vth 0.89 V cold) sank only the
+0.1 uA of its PMOS pull-up, so the kick stayed on and VREF read 0.627 V at 27 C and 1.206 V at
+fs_cold. The detector now compares currents taken from the core's own mirror, and bgr_start reads
+0.5917 V at fs_cold (start 58.4 us) against a copy whose start-up is forced off.
+
+**Pass gate swing at ff, 105 C, high sheet resistance.** 0.4514 V against 0.45 V (pass_swing at the
+crossing ff_hot_passives_high), because the high-sheet divider draws less at no load and the
+134 mV/decade slope turns that into swing. A 2.2 Mohm preload in fb_div adds 0.8 uA. The swing is
+now 0.4426 V there and 0.4350 V at sf_hot, the worst of the five corners.
+
+**Trim bench accepted fallback states.** The 0.5 to 0.7 V window on VREF let two unfinished power-ups
+pass. Every point is now held to the settled VREF at its temperature, the end of the soft start and a
+regulating loop, and a lost point is reached by a settled transient in a fresh process. All 30
+samples give a figure: 1.256% worst over the window and 0.246% after trim (trim, tt, 30 samples).
+
+**Sense path left on by a stopped clock.** With the clock stopped 12 us after PGOOD the bleed ends by
+its time-out, but the sense path stays enabled and VDDH draws 69.3 uA at tt (no_clock). Not fixed.
+
+**PGOOD window moved by the sense path.** The pgood cell sets its window levels from a PB mirror into
+a resistor string. When the sequencer switched the sense path on, PB moved and the window levels
+swung from 0.54/0.66 V to 0.34/0.43 V, so PGOOD fell at every read and the sequencer returned to idle
+(power_up, tt and fs_cold, untrimmed run). The cell is not placed until its window follows VREF.
