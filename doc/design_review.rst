@@ -114,13 +114,15 @@ from the schematic with the bandgap core extracted (capacitance only), and name 
    * - VINT follows a slow VDDH ramp to 2.28 V.
      - High
      - uvlo holds PGATE at VDDH and re-arms the soft start while VDDH is low.
-     - slow_ramp and uvlo benches at every corner (rows slow_ramp_peak, uvlo_rise and the falling
-       threshold); results are those of the whole sign-off run.
+     - slow_ramp at tt: VINT peak 1.808 V on a 10 ms ramp, against 2.28 V before (met). uvlo at tt:
+       rising threshold 2.787 V, 2.896 V at 3 sigma over 30 samples, margin over the amplifier's
+       regulating limit 0.51 V, 0.29 V at 3 sigma (met). The other corners run in the sign-off.
    * - Fuses read before the supplies are up.
      - High
      - The sequencer reads only while PGOOD is high. PGOOD follows VINT until the pgood window cell
        is placed (listed in signoff/pending).
-     - power_up releases POR_N at 10 us, before VDDH is up: 5 of 5 bits at tt (power_up).
+     - power_up releases POR_N at 10 us, before VDDH is up: 5 of 5 bits at tt and fs_cold, 0.015%
+       and 0.486% after trim at 1 mA (power_up).
    * - The bleed never ends without a clock.
      - High
      - The bleed is off in reset and ends by an analog time-out from its own start.

@@ -46,6 +46,9 @@ Rows not yet met, and parts not yet built, are listed in [signoff/pending](signo
 | bgr_phase_margin | 45 deg | 58.5 deg | bgr_loop, ss_cold |
 | bgr_startup | 100 us | 63.7 us | bgr_start, ss_cold |
 | vint_peak: during power-up | 1.95 V | 1.812 V | power_up, ff_hot, no load |
+| slow_ramp_peak: 10 ms VDDH ramp | 1.95 V | 1.808 V | slow_ramp, tt |
+| uvlo_rise: lock-out release | 3.0 V | 2.787 V, 2.896 V at 3 sigma | uvlo, tt, 30 samples |
+| ends_settle: words 10000 and 01111 | 500 us | 217.5 us | power_up_ends, ss_cold |
 | pass_gate_swing: no load to 5 mA | 0.45 V | 0.435 V (0.4426 V at the crossings) | pass_swing, sf_hot |
 | fuse_read_word: 10101, 01010, 11001 | 5 | 5 | fuse_read, every corner |
 | drift (stretch) | 50 ppm/C | 45.9 ppm/C | trim, ff_hot |
