@@ -41,7 +41,7 @@ xsw_probe sw_far sw_gate sw_tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xdut vddh 0 vint fuse4 fuse3 fuse2 fuse1 fuse0 sen_d sel4_d sel3_d sel2_d sel1_d sel0_d
-+ trim4_d trim3_d trim2_d trim1_d trim0_d bleed_d comp ferrovdc
++ trim4_d trim3_d trim2_d trim1_d trim0_d bleed_d comp pgood ferrovdc
 
 .control
 op

@@ -278,9 +278,15 @@ def case_brown_out(folder, vddh, iload, word):
     print(f"vint_peak_v = {peak:.4f}")
     print(f"recovery_err_pct = {abs(after - before) / before * 100:.4f}")
     print(f"bits_ok = {measure.matching_bits(measure.word_bits(latched), measure.word_bits(word))}")
-    pgood_low = measure.first_crossing(times, table["v(pgood)"], 0.9, rising=False, after=DIP_START - 1e-6)
-    print(f"pgood_low_us = {pgood_low * 1e6:.2f}")
-    print(f"ready_again_us = {ready_time(table, after=DIP_START) * 1e6:.2f}")
+
+    # Report PGOOD's loss and READY's return only where the dip caused them
+    ready_low, _ = measure.window_extremes(times, table["v(ready)"], DIP_START, RUN_END)
+    if ready_low < 0.9:
+        pgood_low = measure.first_crossing(times, table["v(pgood)"], 0.9, rising=False, after=DIP_START - 1e-6)
+        print(f"pgood_low_us = {pgood_low * 1e6:.2f}")
+        print(f"ready_again_us = {ready_time(table, after=DIP_START) * 1e6:.2f}")
+    else:
+        say("READY stayed high through the dip")
 
 
 def case_no_clock(folder, vddh):
