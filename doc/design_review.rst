@@ -164,7 +164,9 @@ Review of the under-voltage and power-good change
    * - A PGOOD loss drops the trim word to mid-scale in one jump.
      - High
      - PGOOD clears READY, the scan and the fuse word, and keeps the trim word. Only POR_N clears it.
-     - brown_out (rows brownout_peak, brownout_recovery, brownout_word); seq_tb is not written yet.
+     - brown_out at tt, word 10000, 0.8 uF, 0 and 1 mA: peak 1.6675 V, back within 0.034%, word
+       kept (met). With PGOOD following VINT the dip does not clear READY, so the PGOOD loss itself is
+       not exercised yet; seq_tb is not written yet.
    * - The lock-out releases a full reference into a railed loop.
      - High
      - VOK low re-arms the soft start like the start-up's own hold.

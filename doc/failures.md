@@ -190,3 +190,21 @@ its time-out, but the sense path stays enabled and VDDH draws 69.3 uA at tt (no_
 a resistor string. When the sequencer switched the sense path on, PB moved and the window levels
 swung from 0.54/0.66 V to 0.34/0.43 V, so PGOOD fell at every read and the sequencer returned to idle
 (power_up, tt and fs_cold, untrimmed run). The cell is not placed until its window follows VREF.
+
+**Detector fooled without cascode bias.** In the first cut of the ratio detector the VY leg's
+cascode was a quarter of the legs', not an eighth. With PCASC high the cascodes set the currents, VY
+read above V1 with the diodes off, and no kick came for 45 us (bgr_start, zero state, tt). The
+cascode is now 2.5/4.
+
+**VREF loaded during the lock-out hold.** The soft-start precharge fought its reset for the whole
+hold, so the series switch drew about 60 nA from VREF, 2.8% low. The precharge now runs only while
+DET is high.
+
+**Operating points lost with the lock-out.** 3 of 5 corners fell back to a transient operating point:
+under gmin stepping the lock-out's 34-unit divider read near 0 V and the PGATE hold engaged part-way.
+Three long resistors replace the ladder, the comparator output is taken from its mirror side so that
+gmin stepping starts released, and the hold is set through a weak 0.1 uA chain. No fallback remains in
+30 stepped operating points (three decks at five corners).
+
+**bgr_start over 100 us with real loads.** VDDH dipped 0.12 V while VINT charged through the bench's
+2 ohm source, for 104.7 us at tt. The source is now 0.5 ohm, as in power_up, and the start takes 61.5 us.
