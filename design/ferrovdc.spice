@@ -38,7 +38,7 @@ xbleed VINT VSS BLEED bleed
 
 * PGOOD follows VINT through a PMOS. The pgood window cell is not placed yet, because its window
 * moves with PB whenever the fuse sense path switches on.
-xpgood_tie PGOOD VSS VINT VINT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xpgood_tie PGOOD VSS VINT VINT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * Estimated wire loads of the nets between blocks
 cw_vref VREF VSS 20f
