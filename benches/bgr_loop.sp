@@ -51,7 +51,7 @@ xup1 vddh vint 0 trim_low t1 t1b lvl_up
 xup0 vddh vint 0 trim_low t0 t0b lvl_up
 cout vint cesr 1u
 resr cesr 0 0.1
-xpgood vddh 0 fb vok nb pb pc pgoodh pgood
+xpgood vddh 0 fb vref vref_ss vok nb pgoodh pgood
 xpgood_shift vint 0 pgoodh pgood lvl_down
 
 * steer the operating point away from the zero-current state

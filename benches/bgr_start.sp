@@ -39,7 +39,7 @@ xup0 vddh vint 0 trim_low t0 t0b lvl_up
 cout vint vesr 1u
 resr vesr 0 0.1
 
-xpgood vddh 0 fb vok nb pb pc pgoodh pgood
+xpgood vddh 0 fb vref vref_ss vok nb pgoodh pgood
 xpgood_shift vint 0 pgoodh pgood lvl_down
 cpgood pgood 0 10f
 

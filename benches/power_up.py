@@ -24,7 +24,8 @@ RUN_END = 700e-6
 IQ_WINDOW = (640e-6, 700e-6)
 FINAL_WINDOW = (680e-6, 700e-6)
 UNTRIMMED_END = 200e-6
-DIP_START = 420e-6
+DIP_START = 500e-6
+DIP_END = 800e-6
 DIP_LEVEL = 2.3
 DIP_COUT = 0.8e-6
 NO_CLOCK_WINDOW = (1.05e-3, 1.1e-3)
@@ -265,14 +266,14 @@ def case_brown_out(folder, vddh, iload, word):
     dip = (f"pwl(0 0 {RAMP:g} {vddh:g} {DIP_START:g} {vddh:g} {DIP_START + 5e-6:g} {DIP_LEVEL:g} "
            f"{DIP_START + 10e-6:g} {vddh:g})")
     table = simulate(deck("brown_out", folder, {"vddh": dip, "iload": iload, "fuse_word": word, "override": 0,
-                                                "por": pulse_at(POR_RELEASE), "stop": RUN_END, "cout": DIP_COUT}))
+                                                "por": pulse_at(POR_RELEASE), "stop": DIP_END, "cout": DIP_COUT}))
     times, vint = table["time"], table["v(vint)"]
     if ready_time(table) > DIP_START:
         raise measure.MeasureError("READY was not high before the dip")
     before = measure.window_mean(times, vint, DIP_START - 20e-6, DIP_START)
-    after = measure.window_mean(times, vint, RUN_END - 20e-6, RUN_END)
-    low, peak = measure.window_extremes(times, vint, DIP_START, RUN_END)
-    latched = output_word(table, RUN_END)
+    after = measure.window_mean(times, vint, DIP_END - 20e-6, DIP_END)
+    low, peak = measure.window_extremes(times, vint, DIP_START, DIP_END)
+    latched = output_word(table, DIP_END)
     print(f"vint_before_v = {before:.5f}")
     print(f"vint_low_v = {low:.4f}")
     print(f"vint_peak_v = {peak:.4f}")
@@ -280,7 +281,7 @@ def case_brown_out(folder, vddh, iload, word):
     print(f"bits_ok = {measure.matching_bits(measure.word_bits(latched), measure.word_bits(word))}")
 
     # Report PGOOD's loss and READY's return only where the dip caused them
-    ready_low, _ = measure.window_extremes(times, table["v(ready)"], DIP_START, RUN_END)
+    ready_low, _ = measure.window_extremes(times, table["v(ready)"], DIP_START, DIP_END)
     if ready_low < 0.9:
         pgood_low = measure.first_crossing(times, table["v(pgood)"], 0.9, rising=False, after=DIP_START - 1e-6)
         print(f"pgood_low_us = {pgood_low * 1e6:.2f}")

@@ -16,7 +16,7 @@ xup3 vddh vint 0 trim_low t3 t3b lvl_up
 xup2 vddh vint 0 trim_low t2 t2b lvl_up
 xup1 vddh vint 0 trim_low t1 t1b lvl_up
 xup0 vddh vint 0 trim_low t0 t0b lvl_up
-xpgood vddh 0 fb vok nb pb pc pgoodh pgood
+xpgood vddh 0 fb vref vref_ss vok nb pgoodh pgood
 xpgood_shift vint 0 pgoodh pgood lvl_down
 cpgood pgood 0 10f
 cout vint vesr 1u

@@ -36,9 +36,9 @@ xup0 VDDH VINT VSS TRIM0 T0 T0B lvl_up
 * power-up bleed
 xbleed VINT VSS BLEED bleed
 
-* PGOOD follows VINT through a PMOS. The pgood window cell is not placed yet, because its window
-* moves with PB whenever the fuse sense path switches on.
-xpgood_tie PGOOD VSS VINT VINT sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+* power-good window, shifted to the logic
+xpgood VDDH VSS FB VREF VREF_SS VOK NB PGOODH pgood
+xpgood_shift VINT VSS PGOODH PGOOD lvl_down
 
 * Estimated wire loads of the nets between blocks
 cw_vref VREF VSS 20f
@@ -66,4 +66,6 @@ cw_sel1 SEL1 VSS 10f
 cw_sel0 SEL0 VSS 10f
 cw_bleed BLEED VSS 10f
 cw_vok VOK VSS 20f
+cw_fb FB VSS 20f
+cw_pgoodh PGOODH VSS 10f
 .ends ferrovdc

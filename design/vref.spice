@@ -8,13 +8,9 @@ xbias VDDH VSS NB NC PB PC bias_gen
 xstart VDDH VSS G PCASC V1 NB PB VREF VREF_SS PGATE VOK startup
 xuvlo VDDH VSS VREF NB VOK uvlo
 
-* wire loads, estimated at 2 fF a net inside the group and 5 fF on the nets that leave it
-cw_g G VSS 2f
+* wire loads, estimated at 2 fF a net inside the group and 5 fF on the nets that leave it; the
+* core's own nets come from its extracted layout
 cw_pcasc PCASC VSS 2f
-cw_v1 V1 VSS 2f
-cw_v2 V2 VSS 2f
-cw_da DA VSS 2f
-cw_cs CS VSS 2f
 cw_vref VREF VSS 5f
 cw_vref_ss VREF_SS VSS 5f
 cw_nb NB VSS 5f

@@ -6,7 +6,8 @@ module fuse_seq #(
     parameter int ENABLE_WAIT = 8,
     parameter int SELECT_WAIT = 3,
     parameter int STEP_WAIT = 8,
-    parameter int READY_WAIT = 64
+    parameter int BLEED_HOLD = 48,
+    parameter int READY_WAIT = 176
 ) (
     input  logic       clk,
     input  logic       por_n,
@@ -33,7 +34,7 @@ module fuse_seq #(
     state_t state;
     logic [1:0] reset_sync;
     logic [1:0] pgood_sync;
-    logic [6:0] count;
+    logic [7:0] count;
     logic [2:0] bit_index;
     logic [4:0] fuse_word;
     logic [4:0] ovr_word;
@@ -110,7 +111,7 @@ module fuse_seq #(
                 end
 
                 ENABLE: begin
-                    if (count == 7'(ENABLE_WAIT - 1)) begin
+                    if (count == 8'(ENABLE_WAIT - 1)) begin
                         count     <= '0;
                         bit_index <= '0;
                         sel       <= 5'b00001;
@@ -121,7 +122,7 @@ module fuse_seq #(
                 end
 
                 SCAN: begin
-                    if (count == 7'(SELECT_WAIT)) begin
+                    if (count == 8'(SELECT_WAIT)) begin
                         fuse_word[bit_index] <= comp;
                         count <= '0;
                         if (bit_index == 3'd4) begin
@@ -141,9 +142,8 @@ module fuse_seq #(
                 STEP: begin
                     if (at_target) begin
                         count <= '0;
-                        bleed <= 1'b0;
                         state <= SETTLE;
-                    end else if (count == 7'(STEP_WAIT - 1)) begin
+                    end else if (count == 8'(STEP_WAIT - 1)) begin
                         count <= '0;
                         trim  <= step_up ? trim + 1'b1 : trim - 1'b1;
                     end else begin
@@ -151,11 +151,18 @@ module fuse_seq #(
                     end
                 end
 
+                // Hold the bleed a while after the last step, because at no load and -40 C
+                // VINT still lags the word by about 1% when the word arrives. READY then
+                // waits for the unloaded loop, which takes its last millivolt slowly.
                 SETTLE: begin
+                    if (count == 8'(BLEED_HOLD - 1)) begin
+                        bleed <= 1'b0;
+                    end
+
                     if (!at_target) begin
                         count <= '0;
                         state <= STEP;
-                    end else if (count == 7'(READY_WAIT - 1)) begin
+                    end else if (count == 8'(READY_WAIT - 1)) begin
                         ready_q <= 1'b1;
                         state   <= DONE;
                     end else begin
