@@ -2,8 +2,13 @@
 
 .subckt fuse_read VDDH VINT VSS FUSE4 FUSE3 FUSE2 FUSE1 FUSE0 SEL4 SEL3 SEL2 SEL1 SEL0 SEN COMP NB NC PB PC
 
+* time the enable out
+* A clock that stops during the scan leaves SEN high, so the enable ends by itself some hundreds of
+* us after SEN rises. The time-out restarts whenever SEN falls.
+xsentime VINT VSS SEN SENT sense_timeout
+
 * shift the enable to VDDH
-xsenshift VDDH VINT VSS SEN SENH SENHB lvl_up
+xsenshift VDDH VINT VSS SENT SENH SENHB lvl_up
 
 * select, sense and compare
 xsense VDDH VINT VSS FUSE4 FUSE3 FUSE2 FUSE1 FUSE0 SEL4 SEL3 SEL2 SEL1 SEL0 SENH COMPH PB PC fuse_sense
@@ -12,6 +17,7 @@ xsense VDDH VINT VSS FUSE4 FUSE3 FUSE2 FUSE1 FUSE0 SEL4 SEL3 SEL2 SEL1 SEL0 SENH
 xcompshift VINT VSS COMPH COMP lvl_down
 
 * add wire loads, estimated before layout
+cw_sent SENT VSS 2f
 cw_senh SENH VSS 10f
 cw_senhb SENHB VSS 2f
 cw_comph COMPH VSS 10f

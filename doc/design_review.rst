@@ -125,9 +125,11 @@ from the schematic with the bandgap core extracted (capacitance only), and name 
        and 0.486% after trim at 1 mA (power_up).
    * - The bleed never ends without a clock.
      - High
-     - The bleed is off in reset and ends by an analog time-out from its own start.
-     - no_clock at tt: 42.7 uA with no clock (met); 69.3 uA with the clock stopped in the scan,
-       because the sense path stays on (unmet, listed).
+     - The bleed is off in reset and ends by an analog time-out from its own start. The sense enable
+       has its own time-out, which restarts whenever SEN falls.
+     - no_clock at tt: 41.4 uA with no clock and 44.9 uA with the clock stopped in the scan (met),
+       against 88.1 uA while the sense path stayed on. sense_timeout: 546 us (ff_hot) to 785 us
+       (ss_cold) over the five corners (met).
    * - Power-up has applied only word 00000.
      - High
      - power_up_ends blows 10000 and 01111.

@@ -83,7 +83,7 @@ placed yet (see signoff/pending).
 | POR_N low | trim word to mid-scale (00000), sense path off, bleed off, READY low |
 | PGOOD high after POR_N | sense path on, bleed on, the five fuses read, the word walked to the read word one code every 8 us, bleed off, READY after 64 more cycles |
 | PGOOD low | READY, the scan and the fuse word are cleared, the trim word is kept, a fresh read starts when PGOOD returns |
-| CLK stopped | the bleed ends by itself within 1 ms of its start, VINT regulates at the word reached, READY stays low |
+| CLK stopped | the bleed and the sense path end by themselves within 1 ms of their start, VINT regulates at the word reached, READY stays low |
 
 READY is high only while PGOOD is high. A brown-out of VDDH below 3.0 V is not ridden through
 regulated: the lock-out holds the pass device off and re-arms the soft start, VINT stays at or below

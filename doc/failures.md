@@ -183,8 +183,15 @@ pass. Every point is now held to the settled VREF at its temperature, the end of
 regulating loop, and a lost point is reached by a settled transient in a fresh process. All 30
 samples give a figure: 1.256% worst over the window and 0.246% after trim (trim, tt, 30 samples).
 
-**Sense path left on by a stopped clock.** With the clock stopped 12 us after PGOOD the bleed ends by
-its time-out, but the sense path stays enabled and VDDH draws 69.3 uA at tt (no_clock). Not fixed.
+**Sense path left on by a stopped clock.** With the clock stopped 12 us after PGOOD the bleed ended by
+its time-out, but SEN stayed high and VDDH drew 88.1 uA at tt 1 ms later (no_clock, against 69.3 uA in
+an earlier run). Of that, 44.1 uA went into the sense path's sense, reference and comparator tail
+sources (20.1, 20.1 and 4.0 uA), and the rest is the reference, the regulator and its divider, which
+draw nearly as much with no clock at all. The enable now reaches the level shifter through its own
+time-out (sense_timeout), the bleed's RC timer hung from SEN, which releases the sense path 546 us
+(ff_hot) to 785 us (ss_cold) after SEN rises and restarts whenever SEN falls (sense_timeout bench).
+clockstop_iq is now 44.9 uA and noclock_iq stays at 41.4 uA (no_clock, tt, schematic with the bandgap
+core extracted).
 
 **PGOOD window moved by the sense path.** The pgood cell sets its window levels from a PB mirror into
 a resistor string. When the sequencer switched the sense path on, PB moved and the window levels
