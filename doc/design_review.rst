@@ -68,8 +68,8 @@ last row.
    * - 9. Quiescent current taken while the loop is railed: after an overshoot only the divider
        discharges VINT, and READY rises while VINT is still high.
      - Medium
-     - A power-up bleed of about 1 mA on VINT, held until the word is applied and released over
-       about 15 us, and READY 64 cycles after it. The figure is taken only while |FB - VREF| < 1 mV.
+     - A power-up bleed of about 1 mA on VINT, held 48 cycles after the word is applied and released
+       over about 15 us, and READY 176 cycles after the word. The figure is taken only while |FB - VREF| < 1 mV.
      - power_up at no load prints fb_error_mv and fails the run when it is larger: 40.1 uA at tt with |FB - VREF| at 0.32 mV (met). The amplifier first balanced at 1 mA and left 3.4 mV at no load, so its mirror is now unbalanced on purpose to move the balance to no load.
    * - 10. Nothing limits the pass device at start-up: at ff_hot and 3.6 V with 0.8 uF the saturated
        loop lets 0.2 to 0.3 A into VINT and an untrimmed part overshoots 1.95 V.
@@ -119,10 +119,11 @@ from the schematic with the bandgap core extracted (capacitance only), and name 
        regulating limit 0.51 V, 0.29 V at 3 sigma (met). The other corners run in the sign-off.
    * - Fuses read before the supplies are up.
      - High
-     - The sequencer reads only while PGOOD is high. PGOOD follows VINT until the pgood window cell
-       is placed (listed in signoff/pending).
-     - power_up releases POR_N at 10 us, before VDDH is up: 5 of 5 bits at tt and fs_cold, 0.015%
-       and 0.486% after trim at 1 mA (power_up).
+     - The sequencer reads only while PGOOD is high, and PGOOD needs VOK and FB within about 50 mV
+       of VREF.
+     - power_up releases POR_N at 10 us, before VDDH is up: PGOOD rises at 112 us with VINT at
+       1.664 V, 5 of 5 bits, 0.015% after trim at 1 mA (power_up, tt). The other corners run in
+       the sign-off.
    * - The bleed never ends without a clock.
      - High
      - The bleed is off in reset and ends by an analog time-out from its own start. The sense enable
@@ -166,9 +167,9 @@ Review of the under-voltage and power-good change
    * - A PGOOD loss drops the trim word to mid-scale in one jump.
      - High
      - PGOOD clears READY, the scan and the fuse word, and keeps the trim word. Only POR_N clears it.
-     - brown_out at tt, word 10000, 0.8 uF, 0 and 1 mA: peak 1.6675 V, back within 0.034%, word
-       kept (met). With PGOOD following VINT the dip does not clear READY, so the PGOOD loss itself is
-       not exercised yet; seq_tb is not written yet.
+     - brown_out, word 10000, 0.8 uF, 0 and 1 mA: PGOOD falls 3.7 us into the dip, READY returns
+       after a fresh read, peak 1.6671 V, back within 0.019%, word kept at tt; peak 1.6585 V, back
+       within 0.011% at ss_cold (met). seq_tb is not written yet.
    * - The lock-out releases a full reference into a railed loop.
      - High
      - VOK low re-arms the soft start like the start-up's own hold.
@@ -176,14 +177,18 @@ Review of the under-voltage and power-good change
    * - The bleed time-out misses a late POR_N.
      - High
      - The bleed rises when the read starts and its time-out counts from that start.
-     - power_up_late, word 10000, POR_N at 2 ms, no load: 5 bits and 0.5 mV |FB - VREF_SS| at READY
-       at tt with PGOOD tied (met there).
+     - power_up_late, word 10000, POR_N at 2 ms, no load. At ss_cold VINT lagged the last step by
+       16 mV when the bleed was released, so READY came with |FB - VREF_SS| at 5.42 mV. The bleed
+       is now held 48 cycles after the last step and READY waits 176 cycles: 0.856 mV at ss_cold,
+       5 bits (met).
    * - The falling threshold and the amplifier's headroom overlap.
      - High
      - uvlo thresholds placed between the amplifier's regulating limit and 3.0 V.
      - uvlo bench at every corner and over 30 samples.
    * - PGOOD from the bypass timer uses up the settling budget.
      - Medium
-     - PGOOD from an FB window. The window cell is drawn but not placed, because its levels move
-       with PB when the sense path switches (listed in signoff/pending).
-     - power_up_ends: 217.5 us worst settling at tt, ss_cold and ff_hot.
+     - PGOOD from an FB window whose edges are set by 4:1 native pairs against VREF (lower edge) and
+       VREF_SS (upper edge), so no bias current sets them.
+     - The window at DC: FB from 0.5438 to 0.6461 V at tt, 0.5516 to 0.6314 V at ss_cold and 0.5297
+       to 0.6611 V at ff_hot, against VREF near 0.595 V. power_up_ends at ss_cold: settling 247.5 us
+       worst (met).

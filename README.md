@@ -74,14 +74,19 @@ the short benches: phase margin 67.4 deg, undershoot 16.3 mV, psrr_1k 54.7 dB, p
 ## Power-up, power-good and reset
 
 The sequencer runs on VINT from CLK (1 MHz). POR_N is the chip's reset and may be released at any
-time, before VDDH is up too. The fuses are read only while PGOOD is high. In this release PGOOD follows VINT,
-so a read never runs with VINT unpowered. The planned PGOOD from an FB window and the lock-out is not
-placed yet (see signoff/pending).
+time, before VDDH is up too. The fuses are read only while PGOOD is high.
+
+PGOOD (the pgood cell, shifted to VINT) is high while the lock-out's VOK is high and FB lies in a window
+about VREF. Its lower edge compares FB with VREF through a 4:1 native pair, so it sits about 50 mV below
+VREF (7% at -40 C, 11% at 105 C), and PGOOD stays low during the soft start until VINT is near its target.
+Its upper edge compares FB with VREF_SS in the same way. Both edges are wider than one trim step and than
+the 60 mV load-step undershoot, and neither depends on a bias current, so the fuse sense path switching
+on does not move them.
 
 | Event | Sequencer action |
 |---|---|
 | POR_N low | trim word to mid-scale (00000), sense path off, bleed off, READY low |
-| PGOOD high after POR_N | sense path on, bleed on, the five fuses read, the word walked to the read word one code every 8 us, bleed off, READY after 64 more cycles |
+| PGOOD high after POR_N | sense path on, bleed on, the five fuses read, the word walked to the read word one code every 8 us, bleed off 48 cycles after the last step, READY 176 cycles after the last step |
 | PGOOD low | READY, the scan and the fuse word are cleared, the trim word is kept, a fresh read starts when PGOOD returns |
 | CLK stopped | the bleed and the sense path end by themselves within 1 ms of their start, VINT regulates at the word reached, READY stays low |
 

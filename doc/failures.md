@@ -196,7 +196,20 @@ core extracted).
 **PGOOD window moved by the sense path.** The pgood cell sets its window levels from a PB mirror into
 a resistor string. When the sequencer switched the sense path on, PB moved and the window levels
 swung from 0.54/0.66 V to 0.34/0.43 V, so PGOOD fell at every read and the sequencer returned to idle
-(power_up, tt and fs_cold, untrimmed run). The cell is not placed until its window follows VREF.
+(power_up, tt and fs_cold, untrimmed run). The edges now come from ratioed native pairs, four units
+against one, which put each edge n UT ln 4 from its reference in weak inversion whatever the tail current.
+The lower edge compares FB with VREF, because VREF_SS follows FB during the soft start and a window on it
+alone is true with VINT near 0.3 V. PGOOD then rose once at 112 us and stayed high through the read
+(power_up, tt).
+
+**READY before VINT had followed a late word.** With POR_N released at 2 ms, no load and word 10000,
+the bleed was released on the last step while VINT still lagged it by 16 mV at ss_cold. With no load
+only the divider discharged the rest, and READY came with |FB - VREF_SS| at 5.42 mV against 1 mV
+(power_up_late, ss_cold). Holding the bleed 64 cycles after the last step and READY 64 cycles after
+that gave 1.097 mV, because the unloaded loop takes its last millivolt slowly after the bleed ends.
+The bleed is now held 48 cycles and READY waits 176 cycles after the last step: 0.856 mV at ss_cold,
+and ends_settle at ss_cold is 247.5 us (power_up_late and power_up_ends, schematic with the core
+extracted).
 
 **Detector fooled without cascode bias.** In the first cut of the ratio detector the VY leg's
 cascode was a quarter of the legs', not an eighth. With PCASC high the cascodes set the currents, VY
