@@ -7,7 +7,7 @@ CONFIG := signoff/ferrovdc.toml
 PYTHON ?= python3
 SIM_OUT := build/sim
 
-.PHONY: all netlist rtl setup power_up test signoff clean
+.PHONY: all netlist rtl setup power_up test signoff schematic_results extracted_results results_table clean
 
 all: netlist rtl
 
@@ -47,6 +47,21 @@ build/.setup: requirements.txt
 power_up: all setup
 	signoff sim $(CONFIG) power_up --corner tt --out $(SIM_OUT)/power_up -j 2
 	$(PYTHON) scripts/plot_power_up.py $(SIM_OUT)/power_up/spec/power_up/tt_iload_0.001 doc/power_up_tt.png
+
+# Run every bench with every cell from its schematic, for the schematic column of the results
+BENCHES := power_up power_up_ends power_up_late brown_out no_clock trim loop_ac load_step psrr_ac \
+	pass_swing line_step noise bgr_loop bgr_start uvlo slow_ramp pgood fuse_read fuse_leak sense_timeout
+
+schematic_results: all setup
+	signoff sim $(CONFIG) $(BENCHES) --schematic -j 6 --out build/schematic
+
+# Run every bench again with the bandgap core extracted, as the sign-off does
+extracted_results: all setup
+	signoff sim $(CONFIG) $(BENCHES) -j 6 --out build/extracted_core
+
+# Print the results table from the two runs
+results_table:
+	$(PYTHON) scripts/results_table.py $(CONFIG) build/schematic/spec/values.csv build/extracted_core/spec/values.csv
 
 test: all setup
 	$(PYTHON) -m pytest -q tests

@@ -189,6 +189,6 @@ Review of the under-voltage and power-good change
      - Medium
      - PGOOD from an FB window whose edges are set by 4:1 native pairs against VREF (lower edge) and
        VREF_SS (upper edge), so no bias current sets them.
-     - The window at DC: FB from 0.5438 to 0.6461 V at tt, 0.5516 to 0.6314 V at ss_cold and 0.5297
-       to 0.6611 V at ff_hot, against VREF near 0.595 V. power_up_ends at ss_cold: settling 247.5 us
-       worst (met).
+     - pgood, FB ramped at 0.4 mV/us: the edges lie 39.1 mV below VREF and 41.3 mV above VREF_SS at
+       ss_cold, up to 64.6 and 65.8 mV at ff_hot, against 20 mV (met at every corner).
+       power_up_ends at ss_cold: settling 247.5 us worst (met).

@@ -1,0 +1,61 @@
+"""Tests of the results table's choice of the worst value"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import results_table  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def rows():
+    return results_table.load_rows(CASES / "results_rows.toml")
+
+
+def test_worst_of_a_ceiling_is_the_largest_in_either_order():
+    print("test: iq, larger value listed second, then first")
+    bounds = rows()["iq"]
+    schematic = results_table.read_values(CASES / "results_schematic.csv")["iq"]
+    extracted = results_table.read_values(CASES / "results_extracted.csv")["iq"]
+    assert results_table.worst(bounds, schematic) == ("sf_hot iload=0", 44.1)
+    assert results_table.worst(bounds, extracted) == ("sf_hot iload=0", 44.2)
+
+
+def test_worst_of_a_floor_is_the_smallest_in_either_order():
+    print("test: phase margin, smaller value listed first, then second")
+    bounds = rows()["phase_margin"]
+    schematic = results_table.read_values(CASES / "results_schematic.csv")["phase_margin"]
+    extracted = results_table.read_values(CASES / "results_extracted.csv")["phase_margin"]
+    assert results_table.worst(bounds, schematic) == ("ss_cold", 61.0)
+    assert results_table.worst(bounds, extracted) == ("ss_cold", 60.9)
+
+
+def test_worst_of_a_band_is_nearest_either_bound():
+    print("test: time-out band, nearer the ceiling in one run and the floor in the other")
+    bounds = rows()["sense_timeout"]
+    assert results_table.worst(bounds, [("ff_hot", 320.0), ("ss_cold", 785.0)]) == ("ff_hot", 320.0)
+    assert results_table.worst(bounds, [("ss_cold", 950.0), ("ff_hot", 545.0)]) == ("ss_cold", 950.0)
+
+
+def test_table_names_both_columns():
+    print("test: whole table from the two cases")
+    text = results_table.table(rows(), results_table.read_values(CASES / "results_schematic.csv"),
+                               results_table.read_values(CASES / "results_extracted.csv"))
+    assert "| iq | at most 50 uA | 44.1 (sf_hot iload=0) | 44.2 (sf_hot iload=0) |" in text
+    assert "| phase_margin | at least 45 deg | 61 (ss_cold) | 60.9 (ss_cold) |" in text
+
+
+def test_row_missing_from_a_run_reads_not_run():
+    print("test: a row absent from a run")
+    bounds = rows()["iq"]
+    assert results_table.cell_text(results_table.worst(bounds, [])) == "not run"
+
+
+@pytest.mark.parametrize("name", ["results_garbled.csv", "results_no_header.csv", "results_missing.csv"])
+def test_bad_input_fails(name):
+    print(f"test: {name} must fail")
+    with pytest.raises(results_table.TableError):
+        results_table.read_values(CASES / name)
