@@ -61,7 +61,8 @@ extracted_results: all setup
 
 # Print the results table from the two runs
 results_table:
-	$(PYTHON) scripts/results_table.py $(CONFIG) build/schematic/spec/values.csv build/extracted_core/spec/values.csv
+	$(PYTHON) scripts/results_table.py $(CONFIG) --schematic $(wildcard build/schematic*/spec/values.csv) \
+		--extracted $(wildcard build/extracted_*/spec/values.csv)
 
 test: all setup
 	$(PYTHON) -m pytest -q tests

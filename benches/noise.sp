@@ -43,10 +43,16 @@ xsw_probe sw_far sw_gate sw_tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 xdut vddh 0 vint fuse4 fuse3 fuse2 fuse1 fuse0 sen_d sel4_d sel3_d sel2_d sel1_d sel0_d
 + trim4_d trim3_d trim2_d trim1_d trim0_d bleed_d comp pgood ferrovdc
 
+* Steer the operating point to the regulating one: at sf_hot and 5 mA the solver otherwise
+* settles with VREF at 0.524 V.
+.nodeset v(xdut.vref)=0.595 v(xdut.vref_ss)=0.595 v(xdut.fb)=0.595 v(vint)=1.8
+
 .control
 op
 let vref_v = v(xdut.vref)
+let fb_error_mv = 1000 * abs(v(xdut.fb) - v(xdut.vref_ss))
 echo "vref_v = $&vref_v"
+echo "fb_error_mv = $&fb_error_mv"
 let switch_ohm = (v(sw_far) - v(sw_tap)) / 1e-6
 let gain = v(vint) / v(xdut.fb)
 noise v(vint) vsup dec 20 10 100k
@@ -56,6 +62,12 @@ let vn_uvrms = 1e6 * sqrt(onoise_total * onoise_total + switch_v2)
 let switch_uvrms = 1e6 * sqrt(switch_v2)
 echo "switch_ohm = $&op1.switch_ohm"
 echo "switch_uvrms = $&switch_uvrms"
-echo "vn_uvrms = $&vn_uvrms"
+
+* Give the figure only from a regulating point with the reference in its band
+if op1.fb_error_mv < 20 & op1.vref_v > 0.583 & op1.vref_v < 0.607
+  echo "vn_uvrms = $&vn_uvrms"
+else
+  echo "no noise figure: the operating point does not regulate"
+end
 .endc
 .end

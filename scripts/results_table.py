@@ -32,9 +32,9 @@ def load_rows(config):
     return rows
 
 
-def read_values(path):
-    """Values of one run's values.csv, by row: a list of (where, value)."""
-    values = {}
+def read_values(path, values=None):
+    """Values of one run's values.csv, by row: a list of (where, value), added to values if given."""
+    values = {} if values is None else values
     try:
         with open(path, newline="") as handle:
             reader = csv.reader(handle)
@@ -103,13 +103,18 @@ def table(rows, schematic, extracted):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("config")
-    parser.add_argument("schematic")
-    parser.add_argument("extracted")
+    parser.add_argument("--schematic", nargs="+", required=True, help="values.csv of the schematic runs")
+    parser.add_argument("--extracted", nargs="+", required=True, help="values.csv of the core-extracted runs")
     args = parser.parse_args()
     try:
         rows = load_rows(args.config)
         print(f"results_table: {len(rows)} rows from {args.config}", file=sys.stderr)
-        print(table(rows, read_values(args.schematic), read_values(args.extracted)))
+        schematic, extracted = {}, {}
+        for path in args.schematic:
+            read_values(path, schematic)
+        for path in args.extracted:
+            read_values(path, extracted)
+        print(table(rows, schematic, extracted))
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
         sys.exit(1)

@@ -59,3 +59,11 @@ def test_bad_input_fails(name):
     print(f"test: {name} must fail")
     with pytest.raises(results_table.TableError):
         results_table.read_values(CASES / name)
+
+
+def test_two_runs_add_up():
+    print("test: the same file read twice gives every value twice")
+    values = results_table.read_values(CASES / "results_schematic.csv")
+    results_table.read_values(CASES / "results_schematic.csv", values)
+    assert len(values["iq"]) == 4
+    assert results_table.worst(rows()["iq"], values["iq"]) == ("sf_hot iload=0", 44.1)

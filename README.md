@@ -25,48 +25,79 @@ reads five eFuses through one shared sense comparator and applies the trim word 
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists of the leaf cells, with junction areas
-and estimated wire loads, simulated by `signoff run signoff/ferrovdc.toml` (bench and corner named).
-Rows not yet met, and parts not yet built, are listed in [signoff/pending](signoff/pending).
+The table gives the worst figure of each row over the corners that the row names, twice. The schematic
+column comes from `make schematic_results`, which runs every bench with every cell from its xschem
+netlist (junction areas and estimated wire loads). The core-extracted column comes from
+the sign-off run in `.ci/run` (`signoff run signoff/ferrovdc.toml`), with the bandgap core extracted
+from layout/bgr_core.tcl (capacitance only) and every other cell from its schematic;
+`make extracted_results` runs the same benches in the same way while you work. `make results_table`
+prints the table from the two runs. Rows not yet met, and parts not yet built,
+are listed in [signoff/pending](signoff/pending).
 
-| Row | Limit | Worst result | Bench, where |
+| Row | Limit | Schematic | Core extracted |
 |---|---|---|---|
-| function_tt: VINT error after trim, whole circuit | 2.5% | 0.015% | power_up, tt, 1 mA |
-| function_all | 2.5% | 0.50% | power_up, ss_cold, 1 mA |
-| vint_accuracy: after trim, 3.0 to 3.6 V, -40 to 105 C, 0 to 5 mA | 2.5% | 0.83% | trim, ss_cold |
-| vint_accuracy_mismatch | 2.5% | 1.256% over 30 samples | trim, tt, 30 samples |
-| trim_step | 0.6% | 0.54% | trim, ss_cold |
-| trim_mismatch: after trim at 27 C | 0.5% | 0.246% over 30 samples | trim, tt, 30 samples |
-| iq: no load, fuses latched | 50 uA | 42.0 uA | power_up, tt, no load |
-| phase_margin: 0 to 5 mA, 0.8 to 1.2 uF, 10 to 200 mohm | 45 deg | 69.2 deg | loop_ac, ss_cold, 5 mA, 0.8 uF, 10 mohm |
-| undershoot: 0 to 5 mA in 1 us | 60 mV | 16.6 mV | load_step, ff_hot, 0.8 uF, 10 mohm |
-| psrr_1k: no load and 5 mA | 36 dB | 55.5 dB | psrr_ac, ff_hot, 5 mA, 0.8 uF |
-| startup_settle: within 2%, 1 mA | 500 us | 117.3 us | power_up, ss_cold |
-| fuse_bits | 5 | 5 | power_up, every corner |
-| bgr_phase_margin | 45 deg | 58.5 deg | bgr_loop, ss_cold |
-| bgr_startup | 100 us | 63.7 us | bgr_start, ss_cold |
-| vint_peak: during power-up | 1.95 V | 1.812 V | power_up, ff_hot, no load |
-| slow_ramp_peak: 10 ms VDDH ramp | 1.95 V | 1.808 V | slow_ramp, tt |
-| uvlo_rise: lock-out release | 3.0 V | 2.787 V, 2.896 V at 3 sigma | uvlo, tt, 30 samples |
-| ends_settle: words 10000 and 01111 | 500 us | 217.5 us | power_up_ends, ss_cold |
-| pass_gate_swing: no load to 5 mA | 0.45 V | 0.435 V (0.4426 V at the crossings) | pass_swing, sf_hot |
-| fuse_read_word: 10101, 01010, 11001 | 5 | 5 | fuse_read, every corner |
-| drift (stretch) | 50 ppm/C | 45.9 ppm/C | trim, ff_hot |
-| fuse_leak at 105 C (stretch) | 50 nA | below 1 pA | fuse_leak, every corner |
-| untrimmed error at each corner (record) | | -0.06% to +0.08% | trim, every corner |
-| untrimmed spread (record) | | sigma 1.086% over 30 samples | trim, tt, 30 samples |
-| output noise, 10 Hz to 100 kHz (record, a .noise estimate) | | 202 to 1144 uV | noise, every corner, 0 and 5 mA |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built yet | |
+| pass_gate_swing | at most 0.45 V | 0.435 (sf_hot) | 0.435 (sf_hot) |
+| release_peak | at most 1.95 V | 1.812 (ff_hot cout=8e-07 esr=0.01) | 1.812 (ff_hot cout=8e-07 esr=0.01) |
+| pgood_low_edge | at least 20 mV | 39.16 (ss_cold) | 39.11 (ss_cold) |
+| pgood_high_edge | at least 20 mV | 41.27 (ss_cold) | 41.32 (ss_cold) |
+| sense_timeout | 300 to 1000 us | 785 (ss_cold) | 785 (ss_cold) |
+| sense_restart | 300 to 1000 us | 783.9 (ss_cold) | 783.9 (ss_cold) |
+| vint_peak | at most 1.95 V | 1.812 (ff_hot iload=0) | 1.812 (ff_hot iload=0) |
+| fuse_read_word | at least 5 | 5 (tt fuse_bits=10101) | 5 (tt fuse_bits=10101) |
+| ends_bits | at least 5 | 5 (tt iload=0.001 word=-16) | 5 (tt iload=0.001 word=-16) |
+| ends_peak | at most 1.95 V | 1.931 (tt iload=0.001 word=15) | 1.931 (tt iload=0.001 word=15) |
+| ends_settle | at most 500 us | 248.6 (sf_hot iload=0.001 word=-16) | 248.6 (sf_hot iload=0.001 word=-16) |
+| late_por_bits | at least 5 | 5 (tt word=-16) | 5 (tt word=-16) |
+| late_por_ready | at most 1 mV | 0.856 (ss_cold word=-16) | 0.856 (ss_cold word=-16) |
+| brownout_peak | at most 1.95 V | 1.674 (ff_hot iload=0 word=-16) | 1.674 (ff_hot iload=0 word=-16) |
+| brownout_recovery | at most 2 % | 0.0262 (ff_hot iload=0 word=-16) | 0.0309 (fs_cold iload=0.001 word=-16) |
+| brownout_word | at least 5 | 5 (tt iload=0 word=-16) | 5 (tt iload=0 word=-16) |
+| noclock_iq | at most 50 uA | 41.66 (tt) | 41.66 (tt) |
+| clockstop_iq | at most 50 uA | 45.04 (tt) | 45.04 (tt) |
+| slow_ramp_peak | at most 1.95 V | 1.812 (ff_hot) | 1.812 (ff_hot) |
+| uvlo_rise | at most 3 V | 2.787 (tt) | 2.787 (tt) |
+| uvlo_rise_mismatch | at most 3 V | 2.907 (tt, 3sigma of 30 samples) | 2.896 (tt, 3sigma of 30 samples) |
+| uvlo_margin | at least 0 V | 0.2273 (ss_cold) | 0.2275 (ss_cold) |
+| uvlo_margin_mismatch | at least 0 V | 0.2916 (tt, 3sigma of 30 samples) | 0.311 (tt, 3sigma of 30 samples) |
+| vint_accuracy | at most 2.5 % | 0.8639 (sf_hot) | 0.8639 (sf_hot) |
+| vint_accuracy_mismatch | at most 2.5 % | 1.171 (tt sample 2) | 1.256 (tt sample 14) |
+| trim_step | at most 0.6 % | 0.5384 (ss_cold) | 0.5384 (ss_cold) |
+| trim_mismatch | at most 0.5 % | 0.2422 (tt sample 11) | 0.2456 (tt sample 11) |
+| iq | at most 50 uA | 42.58 (tt iload=0) | 42.58 (tt iload=0) |
+| phase_margin | at least 45 deg | 69.16 (ss_cold cout=8e-07 esr=0.01 iload=0.005) | 69.11 (ss_cold cout=8e-07 esr=0.01 iload=0.005) |
+| undershoot | at most 60 mV | 16.5 (sf_hot cout=8e-07 esr=0.01) | 16.49 (sf_hot cout=8e-07 esr=0.01) |
+| psrr_1k | at least 36 dB | 55.55 (ff_hot cout=8e-07 iload=0.005) | 55.18 (ff_hot cout=8e-07 iload=0.005) |
+| startup_settle | at most 500 us | 122.9 (sf_hot iload=0.001) | 122.9 (sf_hot iload=0.001) |
+| fuse_bits | at least 5 | 5 (tt iload=0.001) | 5 (tt iload=0.001) |
+| function_tt | at most 2.5 % | 0.0152 (tt iload=0.001) | 0.0152 (tt iload=0.001) |
+| function_all | at most 2.5 % | 0.4981 (ss_cold iload=0.001) | 0.4981 (ss_cold iload=0.001) |
+| bgr_phase_margin | at least 45 deg | 59.97 (ss_cold) | 57.1 (ss_cold) |
+| bgr_startup | at most 100 us | 72.15 (ss_cold) | 71.12 (ss_cold) |
+| model_agreement | at most 5 mV | not run | not run |
+| logic_bench | at most 0 | not run | not run |
+| logic_reset | at most 0 | not run | not run |
+| flow_slack_slow | at least 0 ns | not run | not run |
+| flow_slack_fast | at least 0 ns | not run | not run |
+| flow_violations | at most 0 | not run | not run |
+| drift | at most 50 ppm/C | 48.43 (sf_hot) | 48.43 (sf_hot) |
+| fuse_leak | at most 50 nA | 4.144e-06 (ff_hot temp=105) | 4.144e-06 (ff_hot temp=105) |
+
+Records without a limit, schematic then core extracted: the untrimmed spread is sigma 0.887% and
+1.086% over 30 samples (trim, tt), the line deviation for a 100 mV step is at most 8.69 and 11.93 mV
+(line_step), and the fuse path draws 0.44 to 6.58 nA from VDDH at 105 C (fuse_leak). Output noise from
+10 Hz to 100 kHz is a .noise estimate: 211 to 1117 uV with the core extracted (noise, nine points).
+At sf_hot and 5 mA the whole circuit's DC operating point does not regulate, so the bench gives no
+figure there; this is listed in signoff/pending.
 
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high),
-ff_hot (ff, 3.6 V, 105 C, low), fs_cold (fs, 3.6 V, -40 C) and sf_hot (sf, 3.0 V, 105 C). Rows whose
-figures changed with the corner fixes were rerun bench by bench with `signoff sim` with the bandgap core
-extracted (capacitance only); the other figures are from the schematic run of the first cut at three
-corners. The extracted core alone is signed off by `signoff run signoff/bgr_core.toml` (DRC, LVS, VREF
-within 0.001% of the schematic at tt, ss_cold and ff_hot). The crossings of signoff/crossings.toml (ss at
-3.6 V and -40 C, ff at 3.0 V and 105 C, passives against transistors, fs and sf at 27 C) met every row of
-the short benches: phase margin 67.4 deg, undershoot 16.3 mV, psrr_1k 54.7 dB, pass gate swing
-0.4426 V, bgr phase margin 57.2 deg, bgr start-up 67.4 us, and 5 fuse bits (worst of each).
+ff_hot (ff, 3.6 V, 105 C, low), fs_cold (fs, 3.6 V, -40 C) and sf_hot (sf, 3.0 V, 105 C). Mismatch
+rows give mean plus or minus three sigma over 30 samples at tt. The extracted core alone is signed off
+by `signoff run signoff/bgr_core.toml` (DRC, LVS, VREF within 0.001% of the schematic at tt, ss_cold
+and ff_hot). The crossings of signoff/crossings.toml (ss at 3.6 V and -40 C, ff at 3.0 V and 105 C,
+passives against transistors, fs and sf at 27 C) run the short benches in the sign-off. Their worst
+figures in the sign-off run of `.ci/run` (schematic, no layout) are: phase margin 67.4 deg, undershoot
+16.3 mV, release peak 1.815 V, psrr_1k 54.7 dB, pass gate swing 0.4426 V, bgr phase margin 57.2 deg,
+bgr start-up 67.3 us and 5 fuse bits, every row met.
 
 ![bandgap core layout](doc/bgr_core_layout.png)
 
