@@ -87,7 +87,7 @@ Records without a limit, schematic then core extracted: the untrimmed spread is 
 (line_step), and the fuse path draws 0.44 to 6.58 nA from VDDH at 105 C (fuse_leak). Output noise from
 10 Hz to 100 kHz is a .noise estimate: 211 to 1117 uV with the core extracted (noise, nine points).
 At sf_hot and 5 mA the whole circuit's DC operating point does not regulate, so the bench gives no
-figure there; this is listed in signoff/pending.
+figure there (see doc/failures.md); the row is a record and gates nothing.
 
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high),
 ff_hot (ff, 3.6 V, 105 C, low), fs_cold (fs, 3.6 V, -40 C) and sf_hot (sf, 3.0 V, 105 C). Mismatch

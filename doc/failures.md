@@ -234,7 +234,10 @@ of the whole circuit and took any point it was given. With the bandgap core extr
 5 mA, that point has VREF at 0.524 V, and the bench printed 12.4 mV rms against 0.45 mV on the
 schematic (noise, sf_hot, 5 mA). The bench now sets node sets on VREF, VREF_SS, FB and VINT and prints
 the noise only when VREF lies between 0.583 and 0.607 V and |FB - VREF_SS| is under 20 mV. At that
-point VREF still settles at 0.5715 V, so no figure is given there, and the row stays in signoff/pending.
+point the operating point converges only through ngspice's transient fallback and VREF still settles
+at 0.5715 V, so no figure is given there. The row is a record, so the sign-off prints the missing value
+as a note and nothing is listed as pending; the point stays open until the bench reaches it from a
+settled transient.
 The transient benches regulate at the same corner and load (load_step, trim and power_up at sf_hot).
 The schematic point at sf_hot and 5 mA has VREF at 0.5904 V, 0.74% under the corner's 0.5948 V, so its
 452 uV is doubtful too. The nine other points give 211 to 1117 uV (noise, core extracted).
