@@ -7,7 +7,7 @@ CONFIG := signoff/ferrovdc.toml
 PYTHON ?= python3
 SIM_OUT := build/sim
 
-.PHONY: all netlist rtl setup power_up test signoff schematic_results extracted_results results_table clean
+.PHONY: all netlist rtl setup power_up test signoff schematic_results results_table clean
 
 all: netlist rtl
 
@@ -55,14 +55,10 @@ BENCHES := power_up power_up_ends power_up_late brown_out no_clock trim loop_ac 
 schematic_results: all setup
 	signoff sim $(CONFIG) $(BENCHES) --schematic -j 6 --out build/schematic
 
-# Run every bench again with the bandgap core extracted, as the sign-off does
-extracted_results: all setup
-	signoff sim $(CONFIG) $(BENCHES) -j 6 --out build/extracted_core
-
-# Print the results table from the two runs
+# Print the results table from the schematic run and the sign-off run (core extracted)
 results_table:
-	$(PYTHON) scripts/results_table.py $(CONFIG) --schematic $(wildcard build/schematic*/spec/values.csv) \
-		--extracted $(wildcard build/extracted_*/spec/values.csv)
+	$(PYTHON) scripts/results_table.py $(CONFIG) --schematic build/schematic/spec/values.csv \
+		--extracted build/signoff/ferrovdc/spec/values.csv
 
 test: all setup
 	$(PYTHON) -m pytest -q tests

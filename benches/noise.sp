@@ -43,10 +43,6 @@ xsw_probe sw_far sw_gate sw_tap 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
 xdut vddh 0 vint fuse4 fuse3 fuse2 fuse1 fuse0 sen_d sel4_d sel3_d sel2_d sel1_d sel0_d
 + trim4_d trim3_d trim2_d trim1_d trim0_d bleed_d comp pgood ferrovdc
 
-* Steer the operating point to the regulating one: at sf_hot and 5 mA the solver otherwise
-* settles with VREF at 0.524 V.
-.nodeset v(xdut.vref)=0.595 v(xdut.vref_ss)=0.595 v(xdut.fb)=0.595 v(vint)=1.8
-
 .control
 op
 let vref_v = v(xdut.vref)

@@ -168,8 +168,9 @@ Review of the under-voltage and power-good change
      - High
      - PGOOD clears READY, the scan and the fuse word, and keeps the trim word. Only POR_N clears it.
      - brown_out, word 10000, 0.8 uF, 0 and 1 mA: PGOOD falls 3.7 us into the dip, READY returns
-       after a fresh read, peak 1.6671 V, back within 0.019%, word kept at tt; peak 1.6585 V, back
-       within 0.011% at ss_cold (met). seq_tb is not written yet.
+       after a fresh read, peak 1.6671 V, back within 0.0084%, word kept at tt; peak 1.6585 V, back
+       within 0.011% at ss_cold (met, sign-off run with the core extracted). seq_tb is not written
+       yet.
    * - The lock-out releases a full reference into a railed loop.
      - High
      - VOK low re-arms the soft start like the start-up's own hold.

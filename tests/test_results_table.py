@@ -15,22 +15,17 @@ def rows():
     return results_table.load_rows(CASES / "results_rows.toml")
 
 
-def test_worst_of_a_ceiling_is_the_largest_in_either_order():
-    print("test: iq, larger value listed second, then first")
-    bounds = rows()["iq"]
-    schematic = results_table.read_values(CASES / "results_schematic.csv")["iq"]
-    extracted = results_table.read_values(CASES / "results_extracted.csv")["iq"]
-    assert results_table.worst(bounds, schematic) == ("sf_hot iload=0", 44.1)
-    assert results_table.worst(bounds, extracted) == ("sf_hot iload=0", 44.2)
-
-
-def test_worst_of_a_floor_is_the_smallest_in_either_order():
-    print("test: phase margin, smaller value listed first, then second")
-    bounds = rows()["phase_margin"]
-    schematic = results_table.read_values(CASES / "results_schematic.csv")["phase_margin"]
-    extracted = results_table.read_values(CASES / "results_extracted.csv")["phase_margin"]
-    assert results_table.worst(bounds, schematic) == ("ss_cold", 61.0)
-    assert results_table.worst(bounds, extracted) == ("ss_cold", 60.9)
+@pytest.mark.parametrize("row, schematic_worst, extracted_worst", [
+    ("iq", ("sf_hot iload=0", 44.1), ("sf_hot iload=0", 44.2)),
+    ("phase_margin", ("ss_cold", 61.0), ("ss_cold", 60.9)),
+])
+def test_worst_in_either_order(row, schematic_worst, extracted_worst):
+    print(f"test: {row}, worst value listed first in one case and second in the other")
+    bounds = rows()[row]
+    schematic = results_table.read_values(CASES / "results_schematic.csv")[row]
+    extracted = results_table.read_values(CASES / "results_extracted.csv")[row]
+    assert results_table.worst(bounds, schematic) == schematic_worst
+    assert results_table.worst(bounds, extracted) == extracted_worst
 
 
 def test_worst_of_a_band_is_nearest_either_bound():

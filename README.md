@@ -29,8 +29,7 @@ The table gives the worst figure of each row over the corners that the row names
 column comes from `make schematic_results`, which runs every bench with every cell from its xschem
 netlist (junction areas and estimated wire loads). The core-extracted column comes from
 the sign-off run in `.ci/run` (`signoff run signoff/ferrovdc.toml`), with the bandgap core extracted
-from layout/bgr_core.tcl (capacitance only) and every other cell from its schematic;
-`make extracted_results` runs the same benches in the same way while you work. `make results_table`
+from layout/bgr_core.tcl (capacitance only) and every other cell from its schematic. `make results_table`
 prints the table from the two runs. Rows not yet met, and parts not yet built,
 are listed in [signoff/pending](signoff/pending).
 
@@ -108,8 +107,8 @@ The sequencer runs on VINT from CLK (1 MHz). POR_N is the chip's reset and may b
 time, before VDDH is up too. The fuses are read only while PGOOD is high.
 
 PGOOD (the pgood cell, shifted to VINT) is high while the lock-out's VOK is high and FB lies in a window
-about VREF. Its lower edge compares FB with VREF through a 4:1 native pair, so it sits about 50 mV below
-VREF (7% at -40 C, 11% at 105 C), and PGOOD stays low during the soft start until VINT is near its target.
+about VREF. Its lower edge compares FB with VREF through a 4:1 native pair, so it sits 50.2 mV below
+VREF at tt, 39.1 mV (6.6%) at ss_cold and 64.6 mV (10.9%) at ff_hot (pgood bench, core extracted), and PGOOD stays low during the soft start until VINT is near its target.
 Its upper edge compares FB with VREF_SS in the same way. Both edges are wider than one trim step and than
 the 60 mV load-step undershoot, and neither depends on a bias current, so the fuse sense path switching
 on does not move them.

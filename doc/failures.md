@@ -232,10 +232,10 @@ gmin stepping starts released, and the hold is set through a weak 0.1 uA chain. 
 **Noise taken from a wrong operating point.** The noise bench runs .noise from the DC operating point
 of the whole circuit and took any point it was given. With the bandgap core extracted, at sf_hot and
 5 mA, that point has VREF at 0.524 V, and the bench printed 12.4 mV rms against 0.45 mV on the
-schematic (noise, sf_hot, 5 mA). The bench now sets node sets on VREF, VREF_SS, FB and VINT and prints
-the noise only when VREF lies between 0.583 and 0.607 V and |FB - VREF_SS| is under 20 mV. At that
-point the operating point converges only through ngspice's transient fallback and VREF still settles
-at 0.5715 V, so no figure is given there. The row is a record, so the sign-off prints the missing value
+schematic (noise, sf_hot, 5 mA). The bench now prints the noise only when VREF lies between 0.583 and
+0.607 V and |FB - VREF_SS| is under 20 mV. At that point the operating point converges only through
+ngspice's transient fallback, so no figure is given there. Node sets on VREF, VREF_SS, FB and VINT
+were tried and left VREF at 0.5715 V, so they were not kept. The row is a record, so the sign-off prints the missing value
 as a note and nothing is listed as pending; the point stays open until the bench reaches it from a
 settled transient.
 The transient benches regulate at the same corner and load (load_step, trim and power_up at sf_hot).
