@@ -28,7 +28,7 @@ def main(folder, output):
     axis.plot(microseconds, table["v(ready)"], label="READY", linestyle="--")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title(f"Power-up, schematic, tt, 1 mA ({found.parent.name})")
+    axis.set_title(f"Power-up, schematic with the core extracted, tt, 1 mA ({found.parent.name})")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="lower right")
     figure.tight_layout()

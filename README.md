@@ -84,13 +84,14 @@ are listed in [signoff/pending](signoff/pending).
 Records without a limit, schematic then core extracted: the untrimmed spread is sigma 0.887% and
 1.086% over 30 samples (trim, tt), the line deviation for a 100 mV step is at most 8.69 and 11.93 mV
 (line_step), and the fuse path draws 0.44 to 6.58 nA from VDDH at 105 C (fuse_leak). Output noise from
-10 Hz to 100 kHz is a .noise estimate: 211 to 1117 uV with the core extracted (noise, nine points).
+10 Hz to 100 kHz is a .noise estimate: 211 to 1117 uV with the core extracted (`signoff sim` of the noise bench, nine points).
 At sf_hot and 5 mA the whole circuit's DC operating point does not regulate, so the bench gives no
 figure there (see doc/failures.md); the row is a record and gates nothing.
 
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high),
 ff_hot (ff, 3.6 V, 105 C, low), fs_cold (fs, 3.6 V, -40 C) and sf_hot (sf, 3.0 V, 105 C). Mismatch
-rows give mean plus or minus three sigma over 30 samples at tt. The extracted core alone is signed off
+rows give the statistic that each row names (the worst sample, or mean plus or minus three sigma) over
+30 samples at tt. The extracted core alone is signed off
 by `signoff run signoff/bgr_core.toml` (DRC, LVS, VREF within 0.001% of the schematic at tt, ss_cold
 and ff_hot). The crossings of signoff/crossings.toml (ss at 3.6 V and -40 C, ff at 3.0 V and 105 C,
 passives against transistors, fs and sf at 27 C) run the short benches in the sign-off. Their worst
