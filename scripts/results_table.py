@@ -9,6 +9,9 @@ from pathlib import Path
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
+# Rows whose bench takes them at one operating point only, named beside the row
+CONDITIONS = {"drift": "3.3 V, 1 mA"}
+
 
 class TableError(Exception):
     pass
@@ -96,7 +99,8 @@ def table(rows, schematic, extracted):
             continue
         left = worst(bounds, schematic.get(name, []))
         right = worst(bounds, extracted.get(name, []))
-        lines.append(f"| {name} | {limit_text(bounds)} | {cell_text(left)} | {cell_text(right)} |")
+        label = f"{name} ({CONDITIONS[name]})" if name in CONDITIONS else name
+        lines.append(f"| {label} | {limit_text(bounds)} | {cell_text(left)} | {cell_text(right)} |")
     return "\n".join(lines)
 
 

@@ -35,12 +35,23 @@ def test_worst_of_a_band_is_nearest_either_bound():
     assert results_table.worst(bounds, [("ss_cold", 950.0), ("ff_hot", 545.0)]) == ("ss_cold", 950.0)
 
 
+def case_table():
+    return results_table.table(rows(), results_table.read_values(CASES / "results_schematic.csv"),
+                               results_table.read_values(CASES / "results_extracted.csv"))
+
+
 def test_table_names_both_columns():
     print("test: whole table from the two cases")
-    text = results_table.table(rows(), results_table.read_values(CASES / "results_schematic.csv"),
-                               results_table.read_values(CASES / "results_extracted.csv"))
+    text = case_table()
     assert "| iq | at most 50 uA | 44.1 (sf_hot iload=0) | 44.2 (sf_hot iload=0) |" in text
     assert "| phase_margin | at least 45 deg | 61 (ss_cold) | 60.9 (ss_cold) |" in text
+
+
+def test_row_taken_at_one_point_names_it():
+    print("test: the drift row carries its trim point, other rows their bare name")
+    text = case_table()
+    assert "| drift (3.3 V, 1 mA) | at most 50 ppm/C | 48.4 (sf_hot) | 48.5 (sf_hot) |" in text
+    assert "| drift |" not in text
 
 
 def test_row_missing_from_a_run_reads_not_run():

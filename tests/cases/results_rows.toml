@@ -16,3 +16,9 @@ figure = "sense_timeout.timeout_us"
 min = 300
 max = 1000
 unit = "us"
+
+[[spec]]
+name = "drift"
+figure = "trim.drift_ppm"
+max = 50
+unit = "ppm/C"
