@@ -52,6 +52,7 @@ def test_row_taken_at_one_point_names_it():
     text = case_table()
     assert "| drift (3.3 V, 1 mA) | at most 50 ppm/C | 48.4 (sf_hot) | 48.5 (sf_hot) |" in text
     assert "| drift |" not in text
+    assert "| iq | at most 50 uA |" in text
 
 
 def test_row_missing_from_a_run_reads_not_run():

@@ -88,8 +88,8 @@ Records without a limit, schematic then core extracted: the untrimmed spread is 
 Over 3.0 to 3.6 V and 0 to 5 mA the drift after trim is above the stretch target of 50 ppm/C, because
 VINT rises more with temperature at no load.
 At sf_hot and 5 mA ngspice's operating-point search does not converge and falls back to a transient
-operating point, so the noise bench gives no figure there. The circuit regulates at that point in every
-transient bench (see doc/failures.md). The noise row is a record and gates nothing.
+operating point, so the noise bench gives no figure there. The circuit regulates at that point in both
+transient benches that run it (see doc/failures.md). The noise row is a record and gates nothing.
 
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high),
 ff_hot (ff, 3.6 V, 105 C, low), fs_cold (fs, 3.6 V, -40 C) and sf_hot (sf, 3.0 V, 105 C). Mismatch

@@ -231,7 +231,8 @@ gmin stepping starts released, and the hold is set through a weak 0.1 uA chain. 
 
 **Noise taken from a wrong operating point.** At sf_hot and 5 mA ngspice's operating-point search does
 not converge and falls back to a transient operating point, so the noise bench gives no figure there.
-The circuit regulates at that point in every transient bench (load_step, trim and power_up at sf_hot).
+The circuit regulates at that point in both transient benches that run it: load_step holds VINT at
+1.794 V with 5 mA drawn, and trim's settled transient gives 1.7941 V (sign-off run, core extracted).
 The bench used to run .noise from whatever point it was given. With the bandgap core extracted, the
 fallback's point has VREF at 0.524 V, and the bench printed 12.4 mV rms against 0.45 mV on the
 schematic (noise, sf_hot, 5 mA). The bench now prints the noise only when VREF lies between 0.583 and
